@@ -1,0 +1,77 @@
+* titer-rail sequencer in d_cosim, with bridges and kit buffers
+
+.subckt controller clk rst_n decision mode_convert random_enable
++ threshold0_7 threshold0_6 threshold0_5 threshold0_4 threshold0_3 threshold0_2 threshold0_1 threshold0_0
++ threshold1_7 threshold1_6 threshold1_5 threshold1_4 threshold1_3 threshold1_2 threshold1_1 threshold1_0
++ threshold2_7 threshold2_6 threshold2_5 threshold2_4 threshold2_3 threshold2_2 threshold2_1 threshold2_0
++ threshold3_7 threshold3_6 threshold3_5 threshold3_4 threshold3_3 threshold3_2 threshold3_1 threshold3_0
++ trim3 trim2 trim1 trim0
++ sel0 sel1 sel2 sel3 track reset_top dac_drive bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half latch_clk
++ above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1 code_channel0 valid
++ vdd_logic vss
+
+* receivers, each loaded like a standard-cell input
+Xload_clk clk vss cparasitic c=3f
+Xload_rst rst_n vss cparasitic c=3f
+Xload_decision decision vss cparasitic c=3f
+Areceive [clk rst_n decision] [clk_d rst_n_d decision_d] receiver
+.model receiver adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+
+* Sequencer. Its inputs follow the model's ports, the 9-bit control vector
+* before the thresholds. Another d_cosim instance in the same run needs an
+* irreversible value other than 1.
+Asequencer [
++ clk_d rst_n_d decision_d mode_convert random_enable trim3 trim2 trim1 trim0 threshold0_7
++ threshold0_6 threshold0_5 threshold0_4 threshold0_3 threshold0_2 threshold0_1 threshold0_0
++ threshold1_7 threshold1_6 threshold1_5 threshold1_4 threshold1_3 threshold1_2 threshold1_1
++ threshold1_0 threshold2_7 threshold2_6 threshold2_5 threshold2_4 threshold2_3 threshold2_2
++ threshold2_1 threshold2_0 threshold3_7 threshold3_6 threshold3_5 threshold3_4 threshold3_3
++ threshold3_2 threshold3_1 threshold3_0
++ ]
++ [
++ sel0_d sel1_d sel2_d sel3_d track_d reset_top_d dac_drive_d bit7_d bit6_d bit5_d bit4_d bit3_d
++ bit2_d bit1_d bit0_d trim_half_d latch_clk_d above3_d above2_d above1_d above0_d code7_d code6_d
++ code5_d code4_d code3_d code2_d code1_d code0_d code_channel1_d code_channel0_d valid_d
++ ] sequencer
+.model sequencer d_cosim (simulation="$ROOT/build/monitor_cosim.so" delay=150p irreversible=1)
+
+* Analog controls through kit buffers. The bridge swings to {vdd}, the corner's
+* logic supply, so that each buffer sees full levels when vdd_logic is fed from {vdd}.
+Adrive [
++ sel0_d sel1_d sel2_d sel3_d track_d reset_top_d dac_drive_d bit7_d bit6_d bit5_d bit4_d bit3_d
++ bit2_d bit1_d bit0_d trim_half_d latch_clk_d
++ ]
++ [
++ sel0_a sel1_a sel2_a sel3_a track_a reset_top_a dac_drive_a bit7_a bit6_a bit5_a bit4_a bit3_a
++ bit2_a bit1_a bit0_a trim_half_a latch_clk_a
++ ] drive
+.model drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
+Xbuffer_sel0 sel0 sel0_a vdd_logic vss sg13g2_buf_1
+Xbuffer_sel1 sel1 sel1_a vdd_logic vss sg13g2_buf_1
+Xbuffer_sel2 sel2 sel2_a vdd_logic vss sg13g2_buf_1
+Xbuffer_sel3 sel3 sel3_a vdd_logic vss sg13g2_buf_1
+Xbuffer_track track track_a vdd_logic vss sg13g2_buf_1
+Xbuffer_reset_top reset_top reset_top_a vdd_logic vss sg13g2_buf_1
+Xbuffer_dac_drive dac_drive dac_drive_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit7 bit7 bit7_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit6 bit6 bit6_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit5 bit5 bit5_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit4 bit4 bit4_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit3 bit3 bit3_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit2 bit2 bit2_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit1 bit1 bit1_a vdd_logic vss sg13g2_buf_1
+Xbuffer_bit0 bit0 bit0_a vdd_logic vss sg13g2_buf_1
+Xbuffer_trim_half trim_half trim_half_a vdd_logic vss sg13g2_buf_1
+Xbuffer_latch_clk latch_clk latch_clk_a vdd_logic vss sg13g2_buf_1
+
+* status for the bench's tables, 0 or 1 V
+Astatus [
++ above3_d above2_d above1_d above0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ code_channel1_d code_channel0_d valid_d
++ ]
++ [
++ above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1
++ code_channel0 valid
++ ] status
+.model status dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=0.2n t_fall=0.2n)
+.ends controller

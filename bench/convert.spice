@@ -1,0 +1,45 @@
+titer-rail 8-step conversion, whole channel with the sequencer in the loop
+.include ../circuit/channel.spice
+.include controller.spice
+.include supplies.spice
+
+* conversions at a fixed sample instant, no trim
+Vhigh high 0 1
+Alevels [high 0] [high_d low_d] level_receiver
+.model level_receiver adc_bridge (in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
+
+Xcontroller clk rst_n decision high_d low_d
++ low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
++ low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
++ low_d low_d low_d low_d
++ sel0 sel1 sel2 sel3 track reset_top dac_drive bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half latch_clk
++ above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1 code_channel0 valid
++ vdd_logic 0 controller
+
+Xchannel rail0 rail1 rail2 rail3 vdd 0 vref vcm ibias sel0 sel1 sel2 sel3 track reset_top dac_drive
++ bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half latch_clk decision channel
+
+* Rails mid-window, at 71.3, 80.6, 66.45 and 75.8 LSB after division, so each
+* input sits at a different place inside its code.
+Vrail0 rail0_source 0 {20 * 71.3 * vref / 256}
+Vrail1 rail1_source 0 {13 * 80.6 * vref / 256}
+Vrail2 rail2_source 0 {7 * 66.45 * vref / 256}
+Vrail3 rail3_source 0 {5 * 75.8 * vref / 256}
+Rrail0 rail0_source rail0 1
+Rrail1 rail1_source rail1 1
+Rrail2 rail2_source rail2 1
+Rrail3 rail3_source rail3 1
+
+.control
+save clk reset_top latch_clk trim_half valid code_channel1 code_channel0
++ code0 code1 code2 code3 code4 code5 code6 code7 above0 above1 above2 above3 rail0 rail1 rail2 rail3
+
+* The fourth conversion ends at 4.65 us.
+tran 5n 4.9u
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt clk reset_top latch_clk trim_half valid code_channel1 code_channel0
++ code0 code1 code2 code3 code4 code5 code6 code7 above0 above1 above2 above3 rail0 rail1 rail2 rail3
+.endc
+.end

@@ -1,0 +1,159 @@
+titer-rail sampling pedestal, driver interlock and DAC settling
+.include ../circuit/divider.spice
+.include ../circuit/mux.spice
+.include ../circuit/sampler.spice
+.include ../circuit/dac.spice
+.include ../circuit/preamp.spice
+
+* supply, references and bias
+Vvdd vdd_source 0 dc {vdd}
+Rvdd vdd_source vdd 1
+Cvdd vdd 0 100p
+Vvref vref_source 0 dc {vref}
+Rref vref_source vref {rref}
+Vvcm vcm_source 0 dc {vcm}
+Rcm vcm_source vcm {rcm}
+Ibias ibias 0 {ibias}
+
+* rails, channel 0 at 0.25 V and channel 1 at 0.31 V after division
+Vrail0 rail0 0 dc 5.0
+Vrail1 rail1 0 dc 4.0
+Vrail2 rail2 0 dc 1.8
+Vrail3 rail3 0 dc 1.2
+
+* sequencer outputs
+* Channel 0 starts its two sample cycles at 100 ns and channel 1 at 500 ns.
+* Before 100 ns the DAC drives code 0xB8 with the top plate held at vcm as
+* the bench reset. Code 0x47 (71) is channel 0's threshold, 0.2496 V.
+Vsel0 sel0_logic 0 pwl(0 0 100n 0 100.2n {vdd} 350n {vdd} 350.2n 0)
+Vsel1 sel1_logic 0 pwl(0 0 500n 0 500.2n {vdd})
+Vsel2 sel2_logic 0 dc 0
+Vsel3 sel3_logic 0 dc 0
+Vtrack track_logic 0 pwl(0 0 100n 0 100.2n {vdd} 350n {vdd} 350.2n 0 500n 0 500.2n {vdd})
+Vreset reset_logic 0 pwl(0 {vdd} 300n {vdd} 300.2n 0 500n 0 500.2n {vdd})
+Vdrive drive_logic 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)
+Vbit7 bit7_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
+Vbit6 bit6_logic 0 pwl(0 0 400n 0 400.2n {vdd})
+Vbit5 bit5_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
+Vbit4 bit4_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
+Vbit3 bit3_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
+Vbit2 bit2_logic 0 pwl(0 0 400n 0 400.2n {vdd})
+Vbit1 bit1_logic 0 pwl(0 0 400n 0 400.2n {vdd})
+Vbit0 bit0_logic 0 pwl(0 0 400n 0 400.2n {vdd})
+Vtrim trim_logic 0 dc 0
+
+* control buffers
+Xbuf_sel0 sel0 sel0_logic vdd 0 sg13g2_buf_1
+Xbuf_sel1 sel1 sel1_logic vdd 0 sg13g2_buf_1
+Xbuf_sel2 sel2 sel2_logic vdd 0 sg13g2_buf_1
+Xbuf_sel3 sel3 sel3_logic vdd 0 sg13g2_buf_1
+Xbuf_track track track_logic vdd 0 sg13g2_buf_1
+Xbuf_reset reset_top reset_logic vdd 0 sg13g2_buf_1
+Xbuf_drive dac_drive drive_logic vdd 0 sg13g2_buf_1
+Xbuf_bit7 bit7 bit7_logic vdd 0 sg13g2_buf_1
+Xbuf_bit6 bit6 bit6_logic vdd 0 sg13g2_buf_1
+Xbuf_bit5 bit5 bit5_logic vdd 0 sg13g2_buf_1
+Xbuf_bit4 bit4 bit4_logic vdd 0 sg13g2_buf_1
+Xbuf_bit3 bit3 bit3_logic vdd 0 sg13g2_buf_1
+Xbuf_bit2 bit2 bit2_logic vdd 0 sg13g2_buf_1
+Xbuf_bit1 bit1 bit1_logic vdd 0 sg13g2_buf_1
+Xbuf_bit0 bit0 bit0_logic vdd 0 sg13g2_buf_1
+Xbuf_trim trim_half trim_logic vdd 0 sg13g2_buf_1
+
+* front end, preamp as the gate load
+Xdivider rail0 rail1 rail2 rail3 divided0 divided1 divided2 divided3 0 divider
+Xmux divided0 divided1 divided2 divided3 vin sel0 sel1 sel2 sel3 vdd 0 mux
+Xsampler vin bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top replica vcm track reset_top dac_drive vdd 0 sampler
+Xdac bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half
++ dac_drive vref vdd 0 dac
+Xpreamp replica top outp outn ibias vdd 0 preamp
+
+* channel routes
+XCWTOP top 0 cparasitic c=15f
+XCWREPLICA replica 0 cparasitic c=15f
+XCWVCM vcm 0 cparasitic c=20f
+XCWVREF vref 0 cparasitic c=40f
+
+.csparam supply = {vdd}
+.save v(top) v(replica) v(divided0) v(bot7) v(xsampler.sample_p) v(xdac.enable) v(xdac.enable_b)
+.save @n.xdac.xdbit7p1.nsg13_lv_pmos[ids] @n.xdac.xdbit6p1.nsg13_lv_pmos[ids] @n.xdac.xdbit5p1.nsg13_lv_pmos[ids] @n.xdac.xdbit4p1.nsg13_lv_pmos[ids] @n.xdac.xdbit3p1.nsg13_lv_pmos[ids] @n.xdac.xdbit2p1.nsg13_lv_pmos[ids] @n.xdac.xdbit1p1.nsg13_lv_pmos[ids] @n.xdac.xdbit0p1.nsg13_lv_pmos[ids] @n.xdac.xddummy0p1.nsg13_lv_pmos[ids] @n.xdac.xddummy1p1.nsg13_lv_pmos[ids]
+.save @n.xdac.xdbit7n1.nsg13_lv_nmos[ids] @n.xdac.xdbit6n1.nsg13_lv_nmos[ids] @n.xdac.xdbit5n1.nsg13_lv_nmos[ids] @n.xdac.xdbit4n1.nsg13_lv_nmos[ids] @n.xdac.xdbit3n1.nsg13_lv_nmos[ids] @n.xdac.xdbit2n1.nsg13_lv_nmos[ids] @n.xdac.xdbit1n1.nsg13_lv_nmos[ids] @n.xdac.xdbit0n1.nsg13_lv_nmos[ids] @n.xdac.xddummy0n1.nsg13_lv_nmos[ids] @n.xdac.xddummy1n1.nsg13_lv_nmos[ids]
+
+.control
+tran 20p 530n
+
+* pedestal at the sample instant
+* The top plate first jumps about three times further, while the bottom
+* plates ride on the 5 kOhm input path, and settles in 20 to 30 ns. It is
+* read just before track falls.
+meas tran top_before find v(top) at=299.5n
+meas tran replica_before find v(replica) at=299.5n
+meas tran top_after find v(top) at=349.5n
+meas tran replica_after find v(replica) at=349.5n
+let top_step = top_after - top_before
+let differential = top_step - (replica_after - replica_before)
+let pedestal_mv = 1e3 * abs(differential)
+let top_pedestal_mv = 1e3 * abs(top_step)
+echo "pedestal_mv = $&pedestal_mv"
+echo "top_pedestal_mv = $&top_pedestal_mv"
+
+* tracking at the sample instant
+meas tran track_input find v(divided0) at=299.5n
+meas tran track_plate find v(bot7) at=299.5n
+let track_mv = 1e3 * abs(track_input - track_plate)
+echo "track_mv = $&track_mv"
+
+* top plate 50 ns after dac_drive rises
+meas tran settle_early find v(top) at=450n
+meas tran settle_final find v(top) at=499.5n
+let settle_mv = 1e3 * abs(settle_early - settle_final)
+echo "settle_mv = $&settle_mv"
+
+* interlock margin
+* From the later of the two driver enables letting go to the PMOS sampling
+* gates starting to fall, each 0.2 V from its rail.
+let rail_near = supply - 0.2
+meas tran nmos_off when v(xdac.enable)=0.2 fall=1 td=500n
+meas tran pmos_off when v(xdac.enable_b)=$&rail_near rise=1 td=500n
+meas tran gates_open when v(xsampler.sample_p)=$&rail_near fall=1 td=500n
+let drivers_off = nmos_off
+if pmos_off > nmos_off
+  let drivers_off = pmos_off
+end
+let interlock_ns = 1e9 * (gates_open - drivers_off)
+echo "interlock_ns = $&interlock_ns"
+
+* driver current once the sampling gates open
+* Channel currents of the stack transistors on vref and vss, from the moment
+* the sampling gates start to open, so the drivers' own turn-off charge and
+* the plate charging seen by the supplies are left out.
+let vref_current = abs(@n.xdac.xdbit7p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xdbit6p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xdbit5p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xdbit4p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xdbit3p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xdbit2p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xdbit1p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xdbit0p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xddummy0p1.nsg13_lv_pmos[ids])
+let vref_current = vref_current + abs(@n.xdac.xddummy1p1.nsg13_lv_pmos[ids])
+let vss_current = abs(@n.xdac.xdbit7n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xdbit6n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xdbit5n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xdbit4n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xdbit3n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xdbit2n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xdbit1n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xdbit0n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xddummy0n1.nsg13_lv_nmos[ids])
+let vss_current = vss_current + abs(@n.xdac.xddummy1n1.nsg13_lv_nmos[ids])
+let window_end = gates_open + 20n
+meas tran vref_peak max vref_current from=$&gates_open to=$&window_end
+meas tran vss_peak max vss_current from=$&gates_open to=$&window_end
+let overlap_ua = 1e6 * vref_peak
+if vss_peak > vref_peak
+  let overlap_ua = 1e6 * vss_peak
+end
+echo "overlap_ua = $&overlap_ua"
+.endc
+.end
