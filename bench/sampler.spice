@@ -43,6 +43,7 @@ Vbit0 bit0_logic 0 pwl(0 0 400n 0 400.2n {vdd})
 Vtrim trim_logic 0 dc 0
 
 * control buffers
+* The logic shares the IP's supply, so the controls swing to vdd at each corner.
 Xbuf_sel0 sel0 sel0_logic vdd 0 sg13g2_buf_1
 Xbuf_sel1 sel1 sel1_logic vdd 0 sg13g2_buf_1
 Xbuf_sel2 sel2 sel2_logic vdd 0 sg13g2_buf_1
@@ -84,8 +85,8 @@ tran 20p 530n
 
 * pedestal at the sample instant
 * The top plate first jumps about three times further, while the bottom
-* plates ride on the 5 kOhm input path, and settles in 20 to 30 ns. It is
-* read just before track falls.
+* plates ride on the 5 kOhm input path, and settles within about 30 ns. It
+* is read just before track falls.
 meas tran top_before find v(top) at=299.5n
 meas tran replica_before find v(replica) at=299.5n
 meas tran top_after find v(top) at=349.5n

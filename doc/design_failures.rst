@@ -32,3 +32,21 @@ Channel read on the same edge as the strobe
 ``valid`` and ``code_channel`` change on the same clock edge, so a stimulus that reads the channel
 on the rising edge of ``valid`` races with it. The stimulus reads the channel on the falling edge of
 ``valid``.
+
+Operating point at the slow and fast corners
+--------------------------------------------
+
+The DAC plates float at DC while their sampling gates and drivers are both off, and the whole-channel
+benches failed their operating point at the slow and fast corners, then stopped with a time step
+too small at the reset edge. A 1 TOhm shunt on every node (``rshunt`` in ``[spice] options``) lets
+them converge and is far too weak to move a held plate within a conversion.
+
+Leakage into the tracked input at the fast corner
+-------------------------------------------------
+
+Three off mux inputs pulled the selected input by 0.14 mV at the fast corner, the L = 0.5 um sampling
+NMOS added about 0.5 mV of gate tunnelling, and the oversized DAC drivers leaked 0.4 mV through
+their off devices. The inner mux gates were narrowed, the sampling NMOS went to L = 0.13 um and the
+plate drivers to a quarter of their width. The sampler bench still shows 0.28 to 0.33 mV of pull at
+0.1 V in at the fast corner, mostly gate tunnelling in the mux's on path, which the plan's leakage
+budget of 0.2 mV does not hold.

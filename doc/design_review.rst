@@ -103,7 +103,11 @@ Benches are the ngspice decks in ``bench/``, run by ``signoff`` at the corners o
 Decision-error budget
 ---------------------
 
-The plan's budget at the worst corner, without mismatch, is 1.9 mV against the 3.52 mV LSB. In the
-product the threshold codes and trim_half absorb each channel's own offset, which is the comparator's
-offset plus that channel's divider error. Each rppd unit is 4.5 kOhm in a 2 um by 34.6 um strip.
-SUPERSEDED
+The plan's budget at the worst corner, without mismatch, is 1.9 mV against the 3.52 mV LSB. CI applies
+no trim, so all of it counts there. In the product each channel's threshold codes and its own
+trim_half bit absorb that channel's offset, which is the comparator's offset plus the ratio error of
+its divider at the threshold. A ratio error of 0.44 % is 1.76 mV at 0.4 V, half an LSB, which a
+shared trim bit could not follow on every channel. With a bit per channel each channel is trimmed to
+within 0.25 LSB (0.88 mV) of its own error, so the product total stays at 2.8 mV whatever the
+dividers do. The spread of the ratios over mismatch has not been run yet; it comes with the
+40-run mismatch work on the divider bench.
