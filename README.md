@@ -95,7 +95,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing i
 ## Run times
 
 The fast bench took 73 s of one core at tt for its 12.4 us of circuit time, and the convert
-bench 51 s. The whole CI run has not been timed yet.
+bench 51 s. The signoff spec checks of the whole CI run took 447 s on 8 cores.
 
 ## Documents
 
