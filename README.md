@@ -27,20 +27,23 @@ vcm = 0.3 V through 1 kOhm and a 10 uA bias current, so the LSB is 3.52 mV.
 
 Every figure comes from the schematic (hand-written SPICE with estimated wire loads), with the
 sequencer running in ngspice through d_cosim. None comes from an extracted layout or from the model,
-which are not built yet. Each was printed by `signoff sim signoff/monitor.toml BENCH --corner
-CORNER` for the bench named in its row, before the last changes to the mux, sampler and DAC plate
-drivers. The full `signoff run` of CI is the record.
+which are not built yet. The figures are from `signoff run signoff/monitor.toml` in `.ci/run`, except
+the last two rows, which come from `signoff sim signoff/monitor.toml BENCH --corner CORNER` of the
+sampler and preamp benches. An empty cell is a corner at which the row is not run.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | fast_compare_wrong | 0 decisions | 0 | 0 | 0 | fast |
 | fast_compare_cycles | 4 cycles | 4 | 4 | 4 | fast |
 | trim_half_wrong | 0 decisions | 0 | 0 | 0 | fast |
-| analog_power | 0.3 mW | 0.0625 mW | | | fast |
-| divider power, printed apart | | 0.478 mW | | | fast |
+| analog_power | 0.3 mW | 0.062 mW | | | fast |
+| divider power, printed apart | | 0.478 mW | 0.439 mW | 0.520 mW | fast |
 | conversion_error | 1 LSB | 0.297 LSB | | | convert |
 | divider_thevenin | 5 kOhm | 4.27 kOhm | 4.66 kOhm | 3.92 kOhm | divider |
-| differential reset pedestal | 0.4 mV budget | 0.078 mV | 0.046 mV | 0.105 mV | sampler |
+| comparator_offset_sigma | 1.5 mV | 0.450 mV (40 runs) | | | offset |
+| comparator_decision | 20 ns | | 3.85 ns | | decision |
+| reset_pedestal | 0.4 mV | 0.078 mV | 0.046 mV | 0.105 mV | sampler |
+| preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp |
 
 Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -94,8 +97,9 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing i
 
 ## Run times
 
-The fast bench took 73 s of one core at tt for its 12.4 us of circuit time, and the convert
-bench 51 s. The signoff spec checks of the whole CI run took 447 s on 8 cores.
+Run by `signoff sim` at tt, the fast bench took 73 s of one core for its 12.4 us of circuit time, and the convert
+bench 51 s. The signoff spec checks of a whole CI run took 447 s on 8 cores, before the sampler and preamp
+rows were added.
 
 ## Documents
 
