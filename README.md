@@ -27,9 +27,8 @@ vcm = 0.3 V through 1 kOhm and a 10 uA bias current, so the LSB is 3.52 mV.
 
 Every figure comes from the schematic (hand-written SPICE with estimated wire loads), with the
 sequencer running in ngspice through d_cosim. None comes from an extracted layout or from the model,
-which are not built yet. The figures are from `signoff run signoff/monitor.toml` in `.ci/run`, except
-the last two rows, which come from `signoff sim signoff/monitor.toml BENCH --corner CORNER` of the
-sampler and preamp benches. An empty cell is a corner at which the row is not run.
+which are not built yet. The figures are from `signoff run signoff/monitor.toml` in the `.ci/run` of
+a clean clone. An empty cell is a corner at which the row is not run.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -42,7 +41,7 @@ sampler and preamp benches. An empty cell is a corner at which the row is not ru
 | divider_thevenin | 5 kOhm | 4.27 kOhm | 4.66 kOhm | 3.92 kOhm | divider |
 | comparator_offset_sigma | 1.5 mV | 0.450 mV (40 runs) | | | offset |
 | comparator_decision | 20 ns | | 3.85 ns | | decision |
-| reset_pedestal | 0.4 mV | 0.078 mV | 0.046 mV | 0.105 mV | sampler |
+| reset_pedestal | 0.4 mV | 0.040 mV | 0.025 mV | 0.043 mV | sampler |
 | preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp |
 
 Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
@@ -98,8 +97,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing i
 ## Run times
 
 Run by `signoff sim` at tt, the fast bench took 73 s of one core for its 12.4 us of circuit time, and the convert
-bench 51 s. The signoff spec checks of a whole CI run took 447 s on 8 cores, before the sampler and preamp
-rows were added.
+bench 51 s. A whole `.ci/run` on a clean clone took 374 s on 8 cores, 355 s of it in the signoff
+spec checks.
 
 ## Documents
 
