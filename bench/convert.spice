@@ -33,13 +33,14 @@ Rrail3 rail3_source rail3 1
 .control
 save clk reset_top latch_clk trim_half valid code_channel1 code_channel0
 + code0 code1 code2 code3 code4 code5 code6 code7 above0 above1 above2 above3 rail0 rail1 rail2 rail3
++ sel0 sel1 sel2 sel3
 
 * The fourth conversion ends at 4.65 us.
 tran 5n 4.9u
-linearize
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt clk reset_top latch_clk trim_half valid code_channel1 code_channel0
 + code0 code1 code2 code3 code4 code5 code6 code7 above0 above1 above2 above3 rail0 rail1 rail2 rail3
++ sel0 sel1 sel2 sel3
 .endc
 .end

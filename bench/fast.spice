@@ -27,8 +27,10 @@ save clk rst_n reset_top latch_clk trim_half valid code_channel1 code_channel0
 + rail0 rail1 rail2 rail3 vdd_source vref_source vcm_source
 + rail0_source rail1_source rail2_source rail3_source
 + vvdd#branch vref#branch vcm#branch vrail0#branch vrail1#branch vrail2#branch vrail3#branch
-* The LFSR draw of the reset state ends the last round near 12 us.
-tran 5n 12.4u
++ sel0 sel1 sel2 sel3 random_level decision xchannel.replica xchannel.top xchannel.vin
+* The LFSR draw of the reset state ends round D near 12 us, and round E
+* takes 1.6 us more.
+tran 5n 13.75u
 
 * power over whole rounds, from the end of the first to the end of the last
 meas tran round_start when v(valid) = 0.5 rise=4
@@ -42,10 +44,10 @@ let divider_mw = 1e3 * divider_w
 echo "analog_mw = $&analog_mw"
 echo "divider_mw = $&divider_mw"
 
-linearize
 set wr_singlescale
 set wr_vecnames
 wrdata fast.txt clk reset_top latch_clk trim_half valid code_channel1 code_channel0
 + code0 code1 code2 code3 code4 code5 code6 code7 above0 above1 above2 above3 rail0 rail1 rail2 rail3
++ sel0 sel1 sel2 sel3 random_level decision xchannel.replica xchannel.top xchannel.vin
 .endc
 .end

@@ -19,6 +19,10 @@ Astimulus [rst_n_d valid_d code_channel1_d code_channel0_d]
 Arail_settings [rails_on shift done] [rails_on_level shift_level done_level] rail_setting
 .model rail_setting dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=20n t_fall=20n)
 
+* random_enable for the bench's table
+Arandom_level [random_enable] [random_level] status_level
+.model status_level dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=0.2n t_fall=0.2n)
+
 * Rails in divider ratio times LSB times the input code: 29, 112, 30 and 111,
 * alternately near the bottom and the top of the window. shift raises the
 * odd rails by half an LSB for the trim_half round.

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Thresholds, trim and rail settings for the fast-compare bench, in four
+// Thresholds, trim and rail settings for the fast-compare bench, in five
 // rounds of one compare per channel. A round ends at the valid of channel 3.
 // valid and code_channel change on the same clock edge, so the channel of
 // each valid is read at its falling edge, when code_channel is settled, and
@@ -25,6 +25,7 @@ module fast_stimulus (
   logic [3:0] trim;
   logic       rails_on;
   logic       shift;
+  logic       random_enable;
   logic       done;
 
   assign {rst_n, valid, code_channel} = inputs;
@@ -55,17 +56,24 @@ module fast_stimulus (
         rails_on   = 1'b0;
       end
       // D: half-LSB trim on channels 3 and 1, rails 1 and 3 half an LSB up
-      default: begin
+      3'd3: begin
         thresholds = {CODE0 + 8'd1, CODE1 - 8'd1, CODE2 + 8'd1, CODE3 + 8'd1};
         trim       = 4'b1010;
         shift      = 1'b1;
       end
+      // E: fixed sample instant, channels 0 and 2 above, 1 and 3 below
+      default: thresholds = {CODE0 - 8'd1, CODE1 + 8'd1, CODE2 - 8'd1, CODE3 + 8'd1};
     endcase
   end
 
-  assign done = (round == 3'd4);
+  // The sequencer reads random_enable on the edge that starts a channel, which
+  // comes before the round advances, so the fixed instant is set while
+  // channel 3 of round D runs and channel 0 of round E starts without offset.
+  assign random_enable = !(round >= 3'd4 || (round == 3'd3 && code_channel == 2'd2));
 
-  // mode_convert 0, random_enable 1
-  assign settings = {trim, 1'b0, 1'b1, rails_on, shift, done};
+  assign done = (round == 3'd5);
+
+  // mode_convert 0
+  assign settings = {trim, 1'b0, random_enable, rails_on, shift, done};
 
 endmodule

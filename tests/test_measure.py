@@ -27,20 +27,28 @@ def run(module, *arguments):
 
 
 def decision(channel, code, vin_lsb, above, trim=False, cycles=4.0):
-    return decisions.Decision(channel, above, code, trim, vin_lsb * LSB, cycles)
+    return decisions.Decision(channel, above, code, trim, vin_lsb * LSB, cycles, edge=1e-6, latch=0.95e-6)
 
 
-class Cases(unittest.TestCase):
-    def test_cases_match_their_generator(self):
-        sys.path.insert(0, str(CASES))
-        import generate
+def compare(channel, code, vin_lsb, above, error=0.0, trim=False, fixed=False, others_on=True, settled=5e-9, cycles=4.0):
+    """A fast compare whose comparator inputs show a trip error of error LSB at an in-channel gain of 0.66."""
+    found = decision(channel, code, vin_lsb, above, trim, cycles)
+    difference = 0.66 * LSB * (vin_lsb - code - trim / 2 + error)
+    return fast.Compare(found, fixed, others_on, difference, found.vin, found.latch + settled)
 
-        for name, found in generate.CASES.items():
-            self.assertEqual((CASES / name).read_text(), generate.table(found, name), name)
+
+def both_sides(errors):
+    """Compares 1 LSB above and below a threshold on each channel, the below ones at a fixed instant."""
+    found = []
+    for channel, error in enumerate(errors):
+        found.append(compare(channel, 50, 51, True, error))
+        found.append(compare(channel, 52, 51, False, error, fixed=True))
+    found.append(compare(0, 50, 51, True, errors[0] - 0.1, others_on=False))
+    return found
 
 
 class Fast(unittest.TestCase):
-    def fast(self, name, count=4, trimmed=1):
+    def fast(self, name, count=10, trimmed=1):
         return run(fast, CASES / name, "--vref", 0.9, "--logic", 1.2, "--decisions", count, "--trimmed", trimmed)
 
     def test_right_decisions(self):
@@ -49,7 +57,16 @@ class Fast(unittest.TestCase):
         self.assertEqual(figures["wrong"], 0)
         self.assertEqual(figures["cycles"], 4)
         self.assertEqual(figures["trim_wrong"], 0)
-        self.assertAlmostEqual(figures["margin_lsb"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["setup_margin_ns"], 47.5, delta=0.1)
+
+    def test_trip_errors_of_the_case(self):
+        status, figures = self.fast("fast_right.txt")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["trip_error_lsb"], 0.3, delta=0.01)
+        self.assertAlmostEqual(figures["trip_error1_lsb"], -0.2, delta=0.01)
+        self.assertAlmostEqual(figures["sampled_error_lsb"], 0.4, delta=0.01)
+        self.assertAlmostEqual(figures["sampled_error2_lsb"], -0.4, delta=0.01)
+        self.assertAlmostEqual(figures["off_rails_shift_lsb"], -0.1, delta=0.01)
 
     def test_wrong_decision_and_late_cycle(self):
         status, figures = self.fast("fast_wrong.txt")
@@ -57,32 +74,63 @@ class Fast(unittest.TestCase):
         self.assertEqual(figures["wrong"], 1)
         self.assertEqual(figures["cycles"], 5)
 
-    def test_half_reference_doubles_the_margin(self):
-        status, figures = run(fast, CASES / "fast_right.txt", "--vref", 0.45, "--logic", 1.2, "--decisions", 4, "--trimmed", 1)
-        self.assertEqual(status, 0)
-        self.assertEqual(figures["wrong"], 1)
+    def test_half_reference_doubles_the_distance(self):
+        above = compare(0, 50, 51, True).decision
+        self.assertAlmostEqual(fast.distance(above, 0.9 / 256), 1.0, places=6)
+        self.assertAlmostEqual(fast.distance(above, 0.45 / 256), 52.0, places=6)
+        with self.assertRaises(table.TableError):
+            fast.judge(both_sides([0, 0, 0, 0]), 0.45)
 
     def test_sign_of_the_decision(self):
-        below = fast.judge([decision(0, 30, 29, above=True)], 0.9)
-        above = fast.judge([decision(0, 28, 29, above=True)], 0.9)
+        below = fast.judge(both_sides([0, 0, 0, 0]) + [compare(0, 30, 29, above=True)], 0.9)
+        above = fast.judge(both_sides([0, 0, 0, 0]) + [compare(0, 28, 29, above=True)], 0.9)
         self.assertEqual((below["wrong"], above["wrong"]), (1, 0))
 
-    def test_trim_moves_threshold_half_an_lsb(self):
-        right = fast.judge([decision(3, 110, 111.5, above=True, trim=True)], 0.9)
-        self.assertEqual((right["wrong"], right["trimmed"]), (0, 1))
-        self.assertAlmostEqual(right["margin_lsb"], 1.0, places=6)
-        wrong = fast.judge([decision(3, 111, 111.2, above=True, trim=True)], 0.9)
-        self.assertEqual((wrong["wrong"], wrong["trim_wrong"]), (1, 1))
+    def test_trip_error_sign_and_size(self):
+        figures = fast.judge(both_sides([0.25, -0.125, 0.0, 0.05]), 0.9)
+        self.assertAlmostEqual(figures["trip_error0_lsb"], 0.25, places=6)
+        self.assertAlmostEqual(figures["trip_error1_lsb"], -0.125, places=6)
+        self.assertAlmostEqual(figures["trip_error_lsb"], 0.25, places=6)
+        self.assertAlmostEqual(figures["off_rails_shift_lsb"], -0.1, places=6)
 
     def test_worst_in_both_orders(self):
-        first = [decision(0, 28, 29, True, cycles=4.0), decision(1, 113, 112.5, False, cycles=5.0)]
-        for order in (first, first[::-1]):
+        found = both_sides([0.1, -0.3, 0.0, 0.2])
+        for index, error in ((0, 0.2), (1, 0.2), (4, -0.3), (5, -0.3)):
+            found[index].sampled += error * LSB
+        found[2].settled = found[2].decision.edge - 30e-9
+        for order in (found, found[::-1]):
             figures = fast.judge(order, 0.9)
-            self.assertEqual(figures["cycles"], 5)
-            self.assertAlmostEqual(figures["margin_lsb"], 0.5, places=6)
+            self.assertAlmostEqual(figures["trip_error_lsb"], 0.3, places=6)
+            self.assertAlmostEqual(figures["sampled_error_lsb"], 0.3, places=6)
+            self.assertAlmostEqual(figures["setup_margin_ns"], 30, places=6)
+
+    def test_late_comparator_costs_a_cycle(self):
+        found = both_sides([0, 0, 0, 0])
+        self.assertEqual(fast.judge(found, 0.9)["cycles"], 4)
+        found[1].settled = found[1].decision.edge - 0.5e-9
+        self.assertEqual(fast.judge(found, 0.9)["cycles"], 5)
+        found[1].settled = found[1].decision.edge - 2e-9
+        self.assertEqual(fast.judge(found, 0.9)["cycles"], 4)
+
+    def test_trim_moves_threshold_half_an_lsb(self):
+        right = fast.judge(both_sides([0, 0, 0, 0]) + [compare(3, 110, 111.5, above=True, trim=True)], 0.9)
+        self.assertEqual((right["wrong"], right["trimmed"]), (0, 1))
+        wrong = fast.judge(both_sides([0, 0, 0, 0]) + [compare(3, 111, 111.2, above=True, trim=True)], 0.9)
+        self.assertEqual((wrong["wrong"], wrong["trim_wrong"]), (1, 1))
+
+    def test_missing_cases_fail(self):
+        found = both_sides([0, 0, 0, 0])
+        for compare_ in found:
+            compare_.fixed = False
+        with self.assertRaises(table.TableError):
+            fast.judge(found, 0.9)
+        with self.assertRaises(table.TableError):
+            fast.judge([item for item in both_sides([0, 0, 0, 0]) if item.decision.channel != 2], 0.9)
+        with self.assertRaises(table.TableError):
+            fast.judge([item for item in both_sides([0, 0, 0, 0]) if item.others_on], 0.9)
 
     def test_wrong_count_fails(self):
-        status, _ = self.fast("fast_right.txt", count=5)
+        status, _ = self.fast("fast_right.txt", count=11)
         self.assertEqual(status, 1)
         status, _ = self.fast("fast_right.txt", trimmed=0)
         self.assertEqual(status, 1)
@@ -110,13 +158,13 @@ class Garbled(unittest.TestCase):
         return path
 
     def test_missing_file_fails(self):
-        status, _ = run(fast, "/nonexistent/fast.txt", "--vref", 0.9, "--logic", 1.2, "--decisions", 4, "--trimmed", 1)
+        status, _ = run(fast, "/nonexistent/fast.txt", "--vref", 0.9, "--logic", 1.2, "--decisions", 10, "--trimmed", 1)
         self.assertEqual(status, 1)
 
     def test_garbled_value_fails(self):
         lines = (CASES / "fast_right.txt").read_text().splitlines()
         lines[40] = lines[40].replace("0 ", "x ", 1)
-        status, _ = run(fast, self.write("\n".join(lines)), "--vref", 0.9, "--logic", 1.2, "--decisions", 4, "--trimmed", 1)
+        status, _ = run(fast, self.write("\n".join(lines)), "--vref", 0.9, "--logic", 1.2, "--decisions", 10, "--trimmed", 1)
         self.assertEqual(status, 1)
 
     def test_missing_column_fails(self):

@@ -4,84 +4,136 @@ from pathlib import Path
 
 LOGIC = 1.2
 PERIOD = 100e-9
-STEP = 10e-9
+STEP = 25e-9
 EDGE = 1e-9
 LSB = 0.9 / 256
 RATIOS = (20, 13, 7, 5)
+VCM = 0.3
+GAIN = 0.66 * LSB
+SELECT_DELAY = 0.3e-9
+VALID_DELAY = 0.5e-9
 HERE = Path(__file__).parent
+
+NAMES = (["time", "clk", "reset_top", "latch_clk", "trim_half", "valid", "code_channel1", "code_channel0"]
+         + [f"code{index}" for index in range(8)] + [f"above{index}" for index in range(4)]
+         + [f"rail{index}" for index in range(4)] + [f"sel{index}" for index in range(4)]
+         + ["random_level", "decision", "xchannel.replica", "xchannel.top", "xchannel.vin"])
+
+
+def compare(channel, code, vin, above, offset=0, cycles=4, trim=0, error=0.0, sampled=0.0, settle=5e-9, others_off=False):
+    """One decision: vin in LSB, error the trip error that the comparator's inputs show, sampled the input's error in LSB."""
+    return dict(channel=channel, code=code, vin=vin, above=above, offset=offset, cycles=cycles, trim=trim,
+                error=error, sampled=sampled, settle=settle, others_off=others_off)
+
+
+def ramp(moment, start, high):
+    return high * min(max((moment - start) / EDGE, 0), 1)
 
 
 def pulse(moment, start, stop, high):
     """A pulse with 1 ns edges, rising at start and falling at stop."""
-    rise = min(max((moment - start) / EDGE, 0), 1)
-    fall = min(max((moment - stop) / EDGE, 0), 1)
-    return high * (rise - fall)
+    return ramp(moment, start, high) - ramp(moment, stop, high)
+
+
+def schedule(decisions):
+    events = []
+    start = 2 * PERIOD
+    for decision in decisions:
+        sample_start = start + decision["offset"] * PERIOD
+        strobe = sample_start + (decision["cycles"] - 2) * PERIOD + 2 * PERIOD
+        events.append(dict(decision, start=start, sample=sample_start + 2 * PERIOD, strobe=strobe))
+        start = strobe
+    return events, start + 2 * PERIOD
+
+
+def moments(events, end):
+    """A coarse grid with each edge's two corners added, as ngspice's breakpoints give."""
+    found = {index * STEP for index in range(int(round(end / STEP)) + 1)}
+    for clock in range(int(round(end / PERIOD)) + 1):
+        found.update({clock * PERIOD, clock * PERIOD + EDGE, (clock + 0.5) * PERIOD, (clock + 0.5) * PERIOD + EDGE})
+    for event in events:
+        edges = [event["start"], event["start"] + SELECT_DELAY, event["sample"], event["sample"] + 0.5 * PERIOD,
+                 event["sample"] + PERIOD, event["strobe"] - 0.5 * PERIOD, event["strobe"] - 0.5 * PERIOD + event["settle"],
+                 event["strobe"], event["strobe"] + VALID_DELAY, event["strobe"] + PERIOD + VALID_DELAY]
+        found.update(edges)
+        found.update(moment + EDGE for moment in edges)
+    return sorted({round(moment, 13) for moment in found if moment <= end})
+
+
+def row(moment, events):
+    phase = moment % PERIOD
+    values = dict.fromkeys(NAMES[1:], 0.0)
+    values["clk"] = pulse(phase, 0, PERIOD / 2, LOGIC)
+    values["xchannel.top"] = VCM
+    values["xchannel.replica"] = VCM
+    values["random_level"] = 1.0
+    rails = [0.25 * ratio for ratio in RATIOS]
+    decided = 0.0
+    for event in events:
+        channel, start, sample, strobe = event["channel"], event["start"], event["sample"], event["strobe"]
+        latch = strobe - PERIOD / 2
+        values["reset_top"] += pulse(moment, start, sample, LOGIC)
+        values[f"sel{channel}"] += pulse(moment, start + SELECT_DELAY, sample + PERIOD / 2, LOGIC)
+        values["latch_clk"] += pulse(moment, latch, strobe, LOGIC)
+        values["trim_half"] += pulse(moment, sample + PERIOD, strobe, LOGIC * event["trim"])
+        values["valid"] += pulse(moment, strobe + VALID_DELAY, strobe + PERIOD + VALID_DELAY, 1)
+        if start - PERIOD / 2 <= moment < strobe - PERIOD / 2 and not event["offset"]:
+            values["random_level"] = 0.0
+        if moment >= start:
+            rails[channel] = event["vin"] * LSB * RATIOS[channel]
+            if event["others_off"]:
+                rails = [rail if index == channel else 0.0 for index, rail in enumerate(rails)]
+        if start <= moment < strobe:
+            values["xchannel.vin"] = (event["vin"] + event["sampled"]) * LSB
+        if sample + PERIOD <= moment < strobe:
+            threshold = event["code"] + event["trim"] / 2
+            values["xchannel.replica"] = VCM + GAIN * (event["vin"] - threshold + event["error"])
+        if moment >= latch + event["settle"]:
+            decided = LOGIC * event["above"]
+        if moment >= strobe + VALID_DELAY:
+            code, above = event["code"], event["above"]
+            values["code_channel1"], values["code_channel0"] = channel >> 1, channel & 1
+            values.update({f"code{index}": code >> index & 1 for index in range(8)})
+            values[f"above{channel}"] = int(above)
+    values["decision"] = decided
+    values.update({f"rail{index}": rail for index, rail in enumerate(rails)})
+    return " ".join([f"{moment:.9g}"] + [f"{values[name]:.6g}" for name in NAMES[1:]])
 
 
 def table(decisions, title):
-    """decisions: (channel, code, trim, vin in LSB, above, offset, cycles) each, in order."""
-    events = []
-    start = 2 * PERIOD
-    for channel, code, trim, vin, above, offset, cycles in decisions:
-        sample_start = start + offset * PERIOD
-        strobe = sample_start + cycles * PERIOD
-        events.append((start, sample_start, strobe, channel, code, trim, vin, above))
-        start = strobe
-    end = start + 2 * PERIOD
-    names = ["time", "clk", "reset_top", "latch_clk", "trim_half", "valid", "code_channel1", "code_channel0"]
-    names += [f"code{index}" for index in range(8)] + [f"above{index}" for index in range(4)]
-    names += [f"rail{index}" for index in range(4)]
-    lines = [f"# {title}, generated by tests/cases/generate.py", " ".join(names)]
-    rows = int(round(end / STEP))
-    for row in range(rows + 1):
-        moment = row * STEP
-        phase = moment % PERIOD
-        values = {"clk": pulse(phase, 0, PERIOD / 2, LOGIC)}
-        values.update(reset_top=0, latch_clk=0, trim_half=0, valid=0)
-        status = {"code_channel1": 0, "code_channel0": 0, **{f"code{index}": 0 for index in range(8)}}
-        above_bits = [0, 0, 0, 0]
-        rails = [0.25 * ratio for ratio in RATIOS]
-        for start, sample_start, strobe, channel, code, trim, vin, above in events:
-            values["reset_top"] += pulse(moment, start, sample_start + 2 * PERIOD, LOGIC)
-            values["latch_clk"] += pulse(moment, strobe - PERIOD / 2, strobe, LOGIC)
-            values["trim_half"] += pulse(moment, sample_start + 3 * PERIOD, strobe, LOGIC * trim)
-            values["valid"] += pulse(moment, strobe + EDGE, strobe + PERIOD + EDGE, 1)
-            if moment >= start:
-                rails[channel] = vin * LSB * RATIOS[channel]
-            if moment >= strobe + EDGE:
-                status["code_channel1"], status["code_channel0"] = channel >> 1, channel & 1
-                status.update({f"code{index}": code >> index & 1 for index in range(8)})
-                above_bits[channel] = int(above)
-        values.update(status)
-        values.update({f"above{index}": bit for index, bit in enumerate(above_bits)})
-        values.update({f"rail{index}": rail for index, rail in enumerate(rails)})
-        lines.append(" ".join([f"{moment:.6g}"] + [f"{values[name]:.6g}" for name in names[1:]]))
+    events, end = schedule(decisions)
+    lines = [f"# {title}, generated by tests/cases/generate.py", " ".join(NAMES)]
+    lines += [row(moment, events) for moment in moments(events, end)]
     return "\n".join(lines) + "\n"
 
 
+# Trip errors of 0.1, -0.2, 0.05 and 0.3 LSB, sampled errors of 0.02, 0, -0.4 and 0.1 LSB, and a shift of
+# -0.1 LSB with the other rails off, on compares at random offsets, a trimmed one and three at a fixed instant.
+RIGHT = [
+    compare(0, 28, 29, True, offset=3, error=0.1, sampled=0.02),
+    compare(1, 111, 112, True, offset=7, error=-0.2),
+    compare(2, 29, 30, True, offset=1, error=0.05, sampled=-0.4),
+    compare(3, 110, 111, True, offset=5, error=0.3, sampled=0.1),
+    compare(0, 30, 29, False, error=0.1, sampled=0.02),
+    compare(1, 113, 112, False, error=-0.2),
+    compare(2, 31, 30, False, offset=2, error=0.05, sampled=-0.4),
+    compare(3, 112, 111, False, error=0.3, sampled=0.1),
+    compare(0, 28, 29, True, offset=4, error=0.0, others_off=True),
+    compare(3, 110, 111.5, True, offset=6, trim=1, error=0.3),
+]
+
 CASES = {
-    # fast compares at code +-1 LSB, all right, one with trim_half, offsets 0, 7, 3, 1
-    "fast_right.txt": [
-        (0, 28, 0, 29, True, 0, 4),
-        (1, 113, 0, 112, False, 7, 4),
-        (2, 29, 0, 30, True, 3, 4),
-        (3, 110, 1, 111.5, True, 1, 4),
-    ],
-    # the same with channel 1 answering the wrong way and channel 2 decided a cycle late
-    "fast_wrong.txt": [
-        (0, 28, 0, 29, True, 0, 4),
-        (1, 113, 0, 112, True, 7, 4),
-        (2, 29, 0, 30, True, 3, 5),
-        (3, 110, 1, 111.5, True, 1, 4),
-    ],
+    "fast_right.txt": RIGHT,
+    # the same with channel 1's first compare answered the wrong way and channel 3's last untrimmed one decided a cycle late
+    "fast_wrong.txt": RIGHT[:1] + [dict(RIGHT[1], above=False)] + RIGHT[2:7] + [dict(RIGHT[7], cycles=5)] + RIGHT[8:],
     # conversions 0.2 and 0.7 LSB from the centres of their codes, in both orders
     "convert_rising.txt": [
-        (0, 71, 0, 71.7, False, 0, 11),
-        (1, 90, 0, 91.2, False, 0, 11),
+        compare(0, 71, 71.7, False, cycles=11),
+        compare(1, 90, 91.2, False, cycles=11),
     ],
     "convert_falling.txt": [
-        (1, 90, 0, 91.2, False, 0, 11),
-        (0, 71, 0, 71.7, False, 0, 11),
+        compare(1, 90, 91.2, False, cycles=11),
+        compare(0, 71, 71.7, False, cycles=11),
     ],
 }
 
