@@ -1,9 +1,9 @@
-titer-rail sampling pedestal, driver interlock and DAC settling
+titer-rail sampling pedestal, in-channel gain, driver interlock and DAC settling
 .include ../circuit/divider.spice
 .include ../circuit/mux.spice
 .include ../circuit/sampler.spice
 .include ../circuit/dac.spice
-.include ../circuit/preamp.spice
+.include ../circuit/comparator.spice
 
 * supply, references and bias
 Vvdd vdd_source 0 dc {vdd}
@@ -24,7 +24,8 @@ Vrail3 rail3 0 dc 1.2
 * sequencer outputs
 * Channel 0 starts its two sample cycles at 100 ns and channel 1 at 500 ns.
 * Before 100 ns the DAC drives code 0xB8 with the top plate held at vcm as
-* the bench reset. Code 0x47 (71) is channel 0's threshold, 0.2496 V.
+* the bench reset. From 400 ns it drives code 0x3D (61), 0.2145 V, ten LSB
+* below channel 0's input, so the top plate's step gives the in-channel gain.
 Vsel0 sel0_logic 0 pwl(0 0 100n 0 100.2n {vdd} 350n {vdd} 350.2n 0)
 Vsel1 sel1_logic 0 pwl(0 0 500n 0 500.2n {vdd})
 Vsel2 sel2_logic 0 dc 0
@@ -33,12 +34,12 @@ Vtrack track_logic 0 pwl(0 0 100n 0 100.2n {vdd} 350n {vdd} 350.2n 0 500n 0 500.
 Vreset reset_logic 0 pwl(0 {vdd} 300n {vdd} 300.2n 0 500n 0 500.2n {vdd})
 Vdrive drive_logic 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)
 Vbit7 bit7_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
-Vbit6 bit6_logic 0 pwl(0 0 400n 0 400.2n {vdd})
-Vbit5 bit5_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
-Vbit4 bit4_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
-Vbit3 bit3_logic 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
+Vbit6 bit6_logic 0 dc 0
+Vbit5 bit5_logic 0 dc {vdd}
+Vbit4 bit4_logic 0 dc {vdd}
+Vbit3 bit3_logic 0 dc {vdd}
 Vbit2 bit2_logic 0 pwl(0 0 400n 0 400.2n {vdd})
-Vbit1 bit1_logic 0 pwl(0 0 400n 0 400.2n {vdd})
+Vbit1 bit1_logic 0 dc 0
 Vbit0 bit0_logic 0 pwl(0 0 400n 0 400.2n {vdd})
 Vtrim trim_logic 0 dc 0
 
@@ -61,13 +62,15 @@ Xbuf_bit1 bit1 bit1_logic vdd 0 sg13g2_buf_1
 Xbuf_bit0 bit0 bit0_logic vdd 0 sg13g2_buf_1
 Xbuf_trim trim_half trim_logic vdd 0 sg13g2_buf_1
 
-* front end, preamp as the gate load
+* front end, comparator as the gate load with its latch in reset
 Xdivider rail0 rail1 rail2 rail3 divided0 divided1 divided2 divided3 0 divider
 Xmux divided0 divided1 divided2 divided3 vin sel0 sel1 sel2 sel3 vdd 0 mux
-Xsampler vin bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top replica vcm track reset_top dac_drive vdd 0 sampler
+Xsampler vin bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top replica vcm track reset_top dac_enable vdd 0 sampler
 Xdac bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half
-+ dac_drive vref vdd 0 dac
-Xpreamp replica top outp outn ibias vdd 0 preamp
++ dac_drive dac_enable vref vdd 0 dac
+Vclk clk_source 0 dc 0
+Rclk clk_source latch_clk 100
+Xcomparator replica top latch_clk decision ibias vdd 0 comparator
 
 * channel routes
 XCWTOP top 0 cparasitic c=15f
@@ -76,7 +79,7 @@ XCWVCM vcm 0 cparasitic c=20f
 XCWVREF vref 0 cparasitic c=40f
 
 .csparam supply = {vdd}
-.save v(top) v(replica) v(divided0) v(bot7) v(xsampler.sample_p) v(xdac.enable) v(xdac.enable_b)
+.save v(top) v(replica) v(divided0) v(bot7) v(vref) v(xsampler.sample_p) v(dac_enable) v(xdac.enable_b)
 .save @n.xdac.xdbit7p1.nsg13_lv_pmos[ids] @n.xdac.xdbit6p1.nsg13_lv_pmos[ids] @n.xdac.xdbit5p1.nsg13_lv_pmos[ids] @n.xdac.xdbit4p1.nsg13_lv_pmos[ids] @n.xdac.xdbit3p1.nsg13_lv_pmos[ids] @n.xdac.xdbit2p1.nsg13_lv_pmos[ids] @n.xdac.xdbit1p1.nsg13_lv_pmos[ids] @n.xdac.xdbit0p1.nsg13_lv_pmos[ids] @n.xdac.xddummy0p1.nsg13_lv_pmos[ids] @n.xdac.xddummy1p1.nsg13_lv_pmos[ids]
 .save @n.xdac.xdbit7n1.nsg13_lv_nmos[ids] @n.xdac.xdbit6n1.nsg13_lv_nmos[ids] @n.xdac.xdbit5n1.nsg13_lv_nmos[ids] @n.xdac.xdbit4n1.nsg13_lv_nmos[ids] @n.xdac.xdbit3n1.nsg13_lv_nmos[ids] @n.xdac.xdbit2n1.nsg13_lv_nmos[ids] @n.xdac.xdbit1n1.nsg13_lv_nmos[ids] @n.xdac.xdbit0n1.nsg13_lv_nmos[ids] @n.xdac.xddummy0n1.nsg13_lv_nmos[ids] @n.xdac.xddummy1n1.nsg13_lv_nmos[ids]
 
@@ -110,11 +113,26 @@ meas tran settle_final find v(top) at=499.5n
 let settle_mv = 1e3 * abs(settle_early - settle_final)
 echo "settle_mv = $&settle_mv"
 
+* in-channel gain
+* Step of top minus replica from just before track falls to the end of the
+* code, over the code's voltage from vref less the input held when reset_top
+* fell. The sampling gates' charge, left on the floating bottom plates when
+* track falls, is taken back when the drivers take the plates, so the step is
+* not read from just before dac_drive rises. The replica takes the tail's
+* share of the top plate's step through the pair, and the difference is what
+* the comparator sees.
+meas tran replica_final find v(replica) at=499.5n
+meas tran vref_final find v(vref) at=499.5n
+let code_volts = 61 * vref_final / 256
+let comparator_step = (settle_final - replica_final) - (top_after - replica_after)
+let gain = comparator_step / (code_volts - track_plate)
+echo "gain = $&gain"
+
 * interlock margin
 * From the later of the two driver enables letting go to the PMOS sampling
 * gates starting to fall, each 0.2 V from its rail.
 let rail_near = supply - 0.2
-meas tran nmos_off when v(xdac.enable)=0.2 fall=1 td=500n
+meas tran nmos_off when v(dac_enable)=0.2 fall=1 td=500n
 meas tran pmos_off when v(xdac.enable_b)=$&rail_near rise=1 td=500n
 meas tran gates_open when v(xsampler.sample_p)=$&rail_near fall=1 td=500n
 let drivers_off = nmos_off

@@ -1,6 +1,6 @@
 * 8-bit binary-weighted cap_cmim DAC with tri-state plate drivers
 
-.subckt dac bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half dac_drive vref vdd vss
+.subckt dac bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half dac_drive enable vref vdd vss
 
 * driver enable
 XME1N enable_b dac_drive vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ PMOS enables, about 50 fF, kept strong to let go well before the sampling gates
