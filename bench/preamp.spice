@@ -1,4 +1,4 @@
-titer-rail preamp gain, pole and power with its latch load
+titer-rail preamp gain, pole and power with its latch load, on the schematic
 .include ../circuit/preamp.spice
 .include ../circuit/latch.spice
 
@@ -22,6 +22,16 @@ Vclk clk_source 0 0
 Rclk clk_source clk 100
 XPRE inp inn outp outn ibias vdd_pre 0 preamp
 XLAT outp outn clk q vdd 0 latch
+* estimated wire loads of the preamp and latch, whose schematics leave them to extraction
+XCW1 xpre.tail 0 cparasitic c=10f
+XCW2 outp 0 cparasitic c=8f
+XCW3 outn 0 cparasitic c=8f
+XCW4 ibias 0 cparasitic c=5f
+XCW5 xlat.o1 0 cparasitic c=2f
+XCW6 xlat.o2 0 cparasitic c=2f
+XCW7 xlat.tail 0 cparasitic c=2f
+XCW8 xlat.clkb 0 cparasitic c=3f
+XCW9 q 0 cparasitic c=3f
 Xload q_load q vdd 0 sg13g2_buf_1
 
 .control

@@ -37,10 +37,4 @@ XMB1 qb s2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum size
 XMB2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum size
 XMB3 qba s2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; series pair, twice the width
 XMB4 qb q qba vdd sg13_lv_pmos w=1.5u l=0.13u  ; series pair, twice the width
-* wire loads
-XCW1 o1 vss cparasitic c=2f
-XCW2 o2 vss cparasitic c=2f
-XCW3 tail vss cparasitic c=2f
-XCW4 clkb vss cparasitic c=3f
-XCW5 q vss cparasitic c=3f
 .ends latch
