@@ -26,6 +26,8 @@ Itest1 0 out1 dc 0 ac 0
 Itest2 0 out2 dc 0 ac 0
 Itest3 0 out3 dc 0 ac 0
 
+.csparam top_lsb = {0.4 * 256 / vref}
+
 .control
 op
 let ratio0 = v(out0)/v(rail0)
@@ -36,6 +38,24 @@ echo "ratio0 = $&ratio0"
 echo "ratio1 = $&ratio1"
 echo "ratio2 = $&ratio2"
 echo "ratio3 = $&ratio3"
+
+* ratio errors, and what they are in LSB at 0.4 V, the top of each window
+let error0 = 100 * (20 * ratio0 - 1)
+let error1 = 100 * (13 * ratio1 - 1)
+let error2 = 100 * (7 * ratio2 - 1)
+let error3 = 100 * (5 * ratio3 - 1)
+let error0_lsb = error0 * top_lsb / 100
+let error1_lsb = error1 * top_lsb / 100
+let error2_lsb = error2 * top_lsb / 100
+let error3_lsb = error3 * top_lsb / 100
+echo "ratio_error0_pct = $&error0"
+echo "ratio_error1_pct = $&error1"
+echo "ratio_error2_pct = $&error2"
+echo "ratio_error3_pct = $&error3"
+echo "ratio_error0_lsb = $&error0_lsb"
+echo "ratio_error1_lsb = $&error1_lsb"
+echo "ratio_error2_lsb = $&error2_lsb"
+echo "ratio_error3_lsb = $&error3_lsb"
 
 * Each ac makes a new plot, so each result is printed and kept in a
 * variable before the next one.

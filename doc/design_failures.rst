@@ -82,3 +82,65 @@ Comparisons in ngspice control code
 
 In a ``.control`` block, ``<`` and ``>`` are read as redirection, so the first offset search took
 every trial as a 1. Control code in the benches uses ``lt`` and ``gt``.
+
+Edges lost in a resampled table
+-------------------------------
+
+The fast bench first wrote its table after ``linearize`` on the 5 ns grid of the transient. The
+clock edge and the ``valid`` strobe that follows it 0.4 ns later then crossed their thresholds at the
+same interpolated moment, so the registering edge was taken one cycle early and the cycles to a
+decision read 5. The fast and convert benches now write ngspice's own time points, which keep
+every edge's breakpoints.
+
+Input read at the sample instant
+--------------------------------
+
+The first reading of the sampled input took ``vin`` at the fall of ``reset_top``. As the reset switch
+opens, its charge kicks the vin bus by about 3 LSB for some 30 ns, so every channel seemed to sample
+3 LSB low. The kick comes after the top plate is floating and does not reach the held charge. The
+fast bench now reads the input 1 ns before the sample instant.
+
+Offset from the clock route in the drawn comparator
+---------------------------------------------------
+
+The first extraction of the drawn comparator had -0.58 mV of offset at tt against -0.05 mV on the
+schematic. The StrongARM's inverted clock ran up past the riser of one preamp output and coupled
+0.75 fF to it and almost nothing to the other. It now runs up the cell's edge, crosses above both
+risers and comes down the axis, feeding both halves alike, and the extracted offset is -0.11 mV.
+
+Shorts and unrecognised resistors in the first layout
+-----------------------------------------------------
+
+The first clock wire shared a metal level with the StrongARM's crossing wire and later crossed the
+SR latch's output. LVS found both, and the wire moved to a free level. Magic writes rppd without
+its EXTBlock layer, so the loads extracted as plain poly until ``layout/extblock.py`` added the block
+over each body and its heads. The generators' own vias on the 0.13 um latch devices broke metal2
+and via spacing, so those devices are drawn without them and get placed vias.
+
+Gain read at the wrong moment
+-----------------------------
+
+The sampler bench first took the in-channel gain from just before dac_drive rises and read -0.43.
+When track falls, the sampling gates' channel charge lands on the floating bottom plates and the top
+plate drops about 50 mV, which the drivers take back when they drive the plates. The step is now
+read from just before track falls.
+
+Interlock NOR on the DAC enable
+-------------------------------
+
+Fed with the DAC's enable net, the first interlock NOR switched at 0.65 to 0.73 V, above the
+threshold of the NMOS drivers it waits for, and held by only 0.06 to 0.18 ns. The NOR is now skewed
+(2 um NMOS, 0.5 um by 1 um PMOS) so that it switches at 0.32 to 0.48 V.
+
+Replica scaled with the differential input capacitance
+------------------------------------------------------
+
+Scaling the replica switch with the 0.69 pF added to each node gave 2.42 um and a pedestal of up to
+1.53 mV, above its 0.4 mV budget. That capacitance only acts on a difference, and the pedestal is
+common mode, so the switch is scaled with capacitance to ground.
+
+Noise vectors with spaces
+-------------------------
+
+ngspice names each device's noise vector with spaces and a trailing space, and ``$var.suffix``
+splits at the dot, so the noise deck reached the rppd's thermal noise only by its quoted full name.

@@ -100,14 +100,204 @@ Benches are the ngspice decks in ``bench/``, run by ``signoff`` at the corners o
        bit to the DAC. The divider's ratio mismatch joins the decision-error budget below.
      - ``fast`` bench round with trim_half = 1010, ``fast.trim_wrong``
 
+Review of the first landing
+---------------------------
+
+The landed channel was read device by device and run at every corner, under mismatch and on small
+decks. Each finding below names the run that shows it mended. Runs are ``signoff sim
+signoff/monitor.toml BENCH --corner CORNER --samples 0`` unless a row says otherwise. Since the
+comparator was drawn, every run uses its extracted netlist, and the other blocks stay schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - The preamp pair's gate-to-well capacitance puts about 0.69 pF on each comparator input, so
+       the comparator sees 0.66 of the sampled difference. The replica sizing and the budget had
+       assumed 20 fF, and noise was the largest line nobody had measured.
+     - The ``sampler`` bench prints the in-channel gain (0.658, 0.656 and 0.662 at tt, slow and
+       fast). The 0.69 pF is a differential figure: the two inputs couple through the tail, which
+       follows their common mode, and each input has only 44 fF to ground. The pedestal arrives as
+       common mode, so the replica switch stays scaled to capacitance to ground (1.86 um, see
+       below). A ``noise`` bench gives the estimate, and the budget below is restated at the divided
+       input. The input pair stays as it is (see below).
+     - ``sampler`` bench (``gain``), ``noise`` bench (row ``decision_noise``), budget below
+   * - L2
+     - minor
+     - rppd rises with temperature, so the divider's worst Thevenin resistance is at wcs and 125 C,
+       which no corner ran.
+     - The locked row now runs at -40 and 125 C at every corner. The worst is 4.79 kOhm, at slow and
+       125 C.
+     - ``divider`` bench, row ``divider_thevenin``
+   * - L3
+     - minor
+     - ``fast.cycles`` added an assumed two cycles to the time from the sample instant, so it could
+       not fail.
+     - The fast bench has a fifth round at a fixed sample instant, and the cycles run from the rise
+       of the channel's select to the edge that registers the decision. A comparator output that
+       has not settled 1 ns before that edge (above the kit flop's worst setup time of 0.84 ns)
+       costs a cycle. The margin is printed as ``fast.setup_margin_ns``, about 46 ns at every corner.
+     - ``fast`` bench, row ``fast_compare_cycles``
+   * - L4
+     - minor
+     - The break-before-make at the 400 ns edge was a timed race on a delayed copy of dac_drive,
+       won by 0.6 ns.
+     - The sampler's interlock NOR takes the DAC's own enable net, which falls only after the PMOS
+       drivers have let go. A skewed NOR (threshold 0.32 to 0.48 V over the corners) keeps the gates
+       shut until the NMOS drivers are off too. The gates now open 1.59, 1.97 and 1.46 ns after the
+       last driver lets go (tt, slow, fast), and the plate current after they open is the drivers'
+       leakage, at most 0.046 uA.
+     - ``sampler`` bench (``interlock_ns``, ``overlap_ua``)
+   * - L5
+     - minor
+     - No figure showed how near a corner is to failing.
+     - The fast bench prints each channel's trip error from replica minus top 3 ns before latch_clk
+       rises, e = (dA + dB) / (dA - dB) over its +1 and -1 LSB compares, positive where the channel
+       reads above early, and the worst as ``fast.trip_error_lsb``. The budget line of 0.1 LSB is a
+       project row.
+     - ``fast`` bench, row ``trip_error``
+   * - L6
+     - minor
+     - The fast corner's trip error is several times typical's, and the mux leakage's share was not
+       known.
+     - At the fast corner the tracked input of the channels at the bottom of their window sits
+       above the divided rail. Operating points of the mux, sampler and DAC at ff, 125 C and 0.1 V in
+       split that pull into +0.20 mV from the mux's on path (gate tunnelling of its L = 0.5 um
+       NMOS and the leakage of the three off paths), +0.17 mV from the sampling gates and -0.08 mV
+       from the plate drivers. The sampling gates were twice as wide as the loop needs, so they are
+       now 0.15 um a unit capacitor. The mux keeps its sizes, because its NMOS need L = 0.5 um to
+       conduct at the slow corner. The fast bench's sampled input error at the fast corner fell from
+       0.091 to 0.067 LSB (0.23 mV), and the trip error from 0.069 to 0.050 LSB. That is the leakage
+       line of the budget.
+     - ``fast`` bench (``sampled_error_lsb``, row ``trip_error``)
+   * - L7
+     - minor
+     - ``bench/logic_smoke.spice`` was run by nothing, and ``.ci/run`` installed rsync, which nothing
+       used.
+     - The deck is deleted, and rsync is no longer installed.
+     - CI
+
+Replica and input pair
+----------------------
+
+The replica switch is scaled to the charge per farad of the top-plate reset, counting capacitance to
+ground only, which gives 1.95 um. The split of the switch's channel charge moves the balance to 1.84
+to 1.86 um, and 1.86 um stays. Hand runs of the ``sampler`` bench with the schematic comparator give
+these differential pedestals:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica switch
+     - Reason
+     - tt (mV)
+     - slow (mV)
+     - fast (mV)
+   * - 2.42 um
+     - ratio with 0.69 pF added to each input
+     - 1.03
+     - 0.64
+     - 1.53
+   * - 1.95 um
+     - ratio of capacitance to ground
+     - 0.20
+     - 0.12
+     - 0.28
+   * - 1.86 um
+     - measured balance
+     - 0.040
+     - 0.025
+     - 0.043
+
+A pair of half the gate area at the same W/L would halve the 0.69 pF. From the measured gain of
+0.66, the rest of the load on the top plate is about 0.42 pF, so the in-channel gain would rise to
+about 0.74. The pair's own offset share would grow by the square root of two at the comparator's
+pins and by about 1.26 at the divided input, while the preamp's noise share there would fall by
+about 11 %. Neither trade is worth a new layout against limits that the present pair meets, so we
+keep the pair of 96 um by 0.75 um, whose twelve fingers fit the cross-quad of the drawn comparator.
+
+Divider spread
+--------------
+
+The ``divider`` bench over 40 fixed-seed mismatch samples at tt (``signoff sim signoff/monitor.toml
+divider --corner tt --samples 40``) gives these ratio error sigmas:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attenuator
+     - Sigma (%)
+     - Sigma at the top of the window (LSB)
+   * - 0 (1:20)
+     - 0.19
+     - 0.21
+   * - 1 (1:13)
+     - 0.25
+     - 0.28
+   * - 2 (1:7)
+     - 0.18
+     - 0.21
+   * - 3 (1:5)
+     - 0.17
+     - 0.19
+
+Twice the unit area would take these to about 0.15 LSB. We keep the units, because each channel's
+threshold codes and trim_half bit absorb its ratio error at test, and CI's untrimmed mismatch run
+of the whole channel (row ``fast_compare_mismatch_wrong``, 8 samples) makes no wrong decision. The
+rows ``divider_ratio_sigma0`` to ``divider_ratio_sigma3`` hold each sigma to half an LSB, one
+trim_half step.
+
 Decision-error budget
 ---------------------
 
-The plan's budget at the worst corner, without mismatch, is 1.9 mV against the 3.52 mV LSB. CI applies
-no trim, so all of it counts there. In the product each channel's threshold codes and its own
-trim_half bit absorb that channel's offset, which is the comparator's offset plus the ratio error of
-its divider at the threshold. A ratio error of 0.44 % is 1.76 mV at 0.4 V, half an LSB, which a
-shared trim bit could not follow on every channel. With a bit per channel each channel is trimmed to
-within 0.25 LSB (0.88 mV) of its own error, so the product total stays at 2.8 mV whatever the
-dividers do. The spread of the ratios over mismatch has not been run yet; it comes with the
-40-run mismatch work on the divider bench.
+The budget is restated at the divided input, at the worst corner without mismatch, against the
+3.52 mV LSB. The comparator's offset and noise reach the divided input through the in-channel gain
+of 0.66. Measured lines come from the runs named in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget (mV)
+     - Measured or estimated (mV)
+     - Source
+   * - what reaches the comparator's inputs: tracking, leakage, pedestal, DAC and vref settling
+     - 0.35
+     - 0.18 (0.050 LSB, fast)
+     - ``fast`` bench, ``trip_error_lsb``
+   * - comparator systematic offset, with its kickback into the bench's source loads
+     - 0.30
+     - 0.16 (0.107 mV at the pins at every corner)
+     - ``offset`` bench at tt, slow and fast
+   * - noise, 3.5 sigma
+     - 1.40
+     - 1.01 (0.288 mV rms, fast)
+     - ``noise`` bench, an estimate
+   * - trim residual of the product
+     - 0.88
+     - 0.88
+     - one trim_half step over two
+   * - total
+     - 2.93
+     - 2.23
+     -
+
+CI applies no trim, so there the mismatch takes the trim residual's place: the comparator's offset
+sigma over the gain and each divider's ratio sigma, both measured over mismatch. In the product each
+channel's threshold codes and its own trim_half bit absorb that channel's offset, which is the
+comparator's offset plus the ratio error of its divider at the threshold, to within 0.25 LSB.
+
+The noise estimate comes from ``.noise`` of the preamp with the array and replica on its inputs,
+plus the kT/C of the top plate and replica, all referred to the divided input. ngspice has no
+periodic noise analysis, so the StrongARM's share is assumed: 0.5 mV rms at its inputs, carried
+through the simulated gain. At tt, slow and fast the estimate is 215, 169 and 288 uV rms, of which
+the preamp gives 155, 118 and 214 uV, kT/C 95, 81 and 114 uV, and the assumed latch share 115, 90
+and 154 uV. The deck checks that the kit's rppd makes its thermal noise in ``.noise`` before it
+prints a figure.
