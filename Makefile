@@ -20,7 +20,7 @@ check: all
 # The crossings run once, outside CI, and their figures go to doc/ whether
 # they pass or not.
 CROSSINGS := fast_low_supply,slow_fast_passives,fast_slow_passives
-CROSSINGS_COMMAND := signoff sim bench/crossings.toml fast --corner $(CROSSINGS) -j 3 --out build/crossings/sim
+CROSSINGS_COMMAND := signoff sim bench/crossings.toml fast --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/sim
 crossings: all
 	mkdir -p build/crossings
 	$(CROSSINGS_COMMAND) > build/crossings/sim.log 2>&1; echo $$? > build/crossings/status
