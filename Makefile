@@ -23,8 +23,9 @@ CROSSINGS := fast_low_supply,slow_fast_passives,fast_slow_passives
 CROSSINGS_COMMAND := signoff sim bench/crossings.toml fast --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/sim
 crossings: all
 	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	$(CROSSINGS_COMMAND) > build/crossings/sim.log 2>&1; echo $$? > build/crossings/status
-	python3 doc/crossings.py build/crossings/sim.log "$$(cat build/crossings/status)" "$(CROSSINGS_COMMAND)" > doc/crossings.rst
+	python3 doc/crossings.py build/crossings/sim.log "$$(cat build/crossings/status)" "$$(cat build/crossings/commit)" "$(CROSSINGS_COMMAND)" > doc/crossings.rst
 
 clean:
 	rm -rf build
