@@ -25,26 +25,41 @@ vcm = 0.3 V through 1 kOhm and a 10 uA bias current, so the LSB is 3.52 mV.
 
 ## Results
 
-Every figure comes from the schematic (hand-written SPICE with estimated wire loads), with the
-sequencer running in ngspice through d_cosim. None comes from an extracted layout or from the model,
-which are not built yet. The figures are from `signoff run signoff/monitor.toml` in the `.ci/run` of
-a clean clone. An empty cell is a corner at which the row is not run.
+The whole channel runs its blocks on the schematic (hand-written SPICE with estimated wire loads)
+and the comparator on the netlist extracted from its drawn layout, with the sequencer running in
+ngspice through d_cosim. The comparator's own benches run on that extracted netlist too, and the
+preamp bench runs the preamp and latch on the schematic. No figure comes from the model, which is
+not built yet. The figures are from `signoff run` on both configurations in the `.ci/run` of a clean
+clone. An empty cell is a corner at which the row is not run.
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| fast_compare_wrong | 0 decisions | 0 | 0 | 0 | fast |
-| fast_compare_cycles | 4 cycles | 4 | 4 | 4 | fast |
-| trim_half_wrong | 0 decisions | 0 | 0 | 0 | fast |
-| analog_power | 0.3 mW | 0.062 mW | | | fast |
-| divider power, printed apart | | 0.478 mW | 0.439 mW | 0.520 mW | fast |
-| conversion_error | 1 LSB | 0.297 LSB | | | convert |
-| divider_thevenin | 5 kOhm | 4.27 kOhm | 4.66 kOhm | 3.92 kOhm | divider |
-| comparator_offset_sigma | 1.5 mV | 0.450 mV (40 runs) | | | offset |
-| comparator_decision | 20 ns | | 3.85 ns | | decision |
-| reset_pedestal | 0.4 mV | 0.040 mV | 0.025 mV | 0.043 mV | sampler |
-| preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp |
+| row | limit | tt | slow | fast | bench | netlist |
+|---|---|---|---|---|---|---|
+| fast_compare_wrong | 0 decisions | 0 | 0 | 0 | fast | channel |
+| fast_compare_cycles | 4 cycles | 4 | 4 | 4 | fast | channel |
+| trim_half_wrong | 0 decisions | 0 | 0 | 0 | fast | channel |
+| trip_error | 0.1 LSB | 0.011 LSB | 0.011 LSB | 0.050 LSB | fast | channel |
+| fast_compare_mismatch_wrong | 0 decisions | 0 (8 samples) | | | fast | channel |
+| analog_power | 0.3 mW | 0.062 mW | | | fast | channel |
+| divider power, printed apart | | 0.478 mW | 0.439 mW | 0.520 mW | fast | channel |
+| conversion_error | 1 LSB | 0.297 LSB | | | convert | channel |
+| divider_thevenin, worst of -40 and 125 C | 5 kOhm | 4.36 kOhm | 4.79 kOhm | 3.92 kOhm | divider | schematic |
+| divider_ratio_sigma0 to 3 | 0.5 LSB | 0.21, 0.28, 0.21, 0.19 LSB (40 samples) | | | divider | schematic |
+| comparator_offset_sigma | 1.5 mV | 0.457 mV (40 samples) | | | offset | extracted |
+| comparator_decision | 20 ns | | 3.80 ns | | decision | extracted |
+| reset_pedestal | 0.4 mV | 0.041 mV | 0.026 mV | 0.045 mV | sampler | channel |
+| preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp | schematic |
+| decision_noise, an estimate | 400 uV | 215 uV | 169 uV | 288 uV | noise | channel |
 
-Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
+"channel" means the schematic blocks with the extracted comparator. signoff's own table marks every
+row "met on the schematic", also where the comparator is extracted, and notes that the kit's
+sg13g2_buf_1 in those benches is simulated from its SPICE netlist. The run folders' `cells.spice`
+hold the comparator as "extracted by Magic". In `signoff/comparator.toml` the drawn comparator
+passes DRC, LVS and extraction (2952 um^2), and comparator_decision is 3.80 ns at slow on the
+extracted netlist. Both planted faults are caught: a crossed finger in the input quad by LVS, and a
+preamp pair typed 9.6 um wide by preamp_gain.
+
+The crossings of supply, temperature and passives, run once outside CI by `make crossings`, are in
+`doc/crossings.rst`. Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -52,11 +67,11 @@ Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 |---|---|---|
 | attenuators | `circuit/divider.spice` | identical 4.5 kOhm rppd units, 1:20, 1:13, 1:7 and 1:5 |
 | mux | `circuit/mux.spice` | 4:1 transmission gates, NMOS of L = 0.5 um |
-| sampler | `circuit/sampler.spice` | bottom-plate sampling gates, top-plate reset to vcm, 1 pF replica, interlock with dac_drive |
-| DAC | `circuit/dac.spice` | 256 unit cap_cmim, dummy unit split for trim_half, tri-state plate drivers on vref and vss |
-| preamp | `circuit/preamp.spice` | PMOS pair, rppd loads, tail mirrored from ibias |
+| sampler | `circuit/sampler.spice` | bottom-plate sampling gates, top-plate reset to vcm, 1 pF replica, interlock on the DAC's driver enable |
+| DAC | `circuit/dac.spice` | 256 unit cap_cmim, dummy unit split for trim_half, tri-state plate drivers on vref and vss, their enable out to the sampler |
+| preamp | `circuit/preamp.spice` | PMOS pair, rppd loads in four segments each, tail mirrored from ibias |
 | latch | `circuit/latch.spice` | PMOS StrongARM with its own inverted clock, NOR SR latch |
-| comparator | `circuit/comparator.spice` | preamp and latch |
+| comparator | `circuit/comparator.spice`, `layout/comparator.tcl` | preamp and latch, drawn in Magic from the kit's generators (75.7 um by 39.0 um) |
 | channel | `circuit/channel.spice` | the level above, included by the benches |
 | sequencer | `rtl/monitor_ctrl.sv` | fast compares and conversions channel by channel, LFSR sample offsets |
 
@@ -82,25 +97,30 @@ its own ratio error, which the threshold codes and that bit absorb at test.
 Two commands set up and check everything:
 
 ```
-make check    # builds the d_cosim models, then runs signoff on every configuration in signoff/
+make check    # builds the d_cosim models and the comparator's layout, then runs signoff on every configuration in signoff/
 make test     # known-answer tests of the project's own measurements
 ```
 
-`make sim` runs the fast-compare bench at typical and prints each decision. The build needs ngspice
-45 with vlnggen, Verilator, g++ and Python 3, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`make sim` runs the fast-compare bench at typical and prints each decision. `make crossings` runs
+it at the crossings of the specification's ranges and writes `doc/crossings.rst`, and `make
+layout-image` draws `doc/comparator_layout.png`. The build needs ngspice 45 with vlnggen,
+Verilator, g++, Python 3, Magic, and KLayout's Python module under `$PYTHON_EXE`, with the IHP
+SG13G2 kit under `$PDK_ROOT`.
 
 The `signoff` command is a required tool. It runs every bench at the tt, slow and fast corners of
-`signoff/monitor.limits.toml` and holds each figure to the specification. Its last line is the
+`signoff/monitor.limits.toml`, checks the drawn comparator's DRC, LVS and extraction in
+`signoff/comparator.toml`, and holds each figure to the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in
 `signoff/pending`.
 
 ## Run times
 
-Run by `signoff sim` at tt, the fast bench took 73 s of one core for its 12.4 us of circuit time, and the convert
-bench 51 s. A whole `.ci/run` on a clean clone took 374 s on 8 cores, 355 s of it in the signoff
-spec checks.
+In the `.ci/run` of a clean clone, the fast bench took 107 s of one core at tt for its 13.75 us of
+circuit time, the convert bench 67 s and each offset sample 90 s. The whole `.ci/run` took 674 s on
+8 cores, 634 s of it in the monitor's spec checks.
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan, and `doc/design_failures.rst` the failures met
-while building it.
+`doc/design_review.rst` keeps the review of the plan and of the first landing, the divider spread
+and the decision-error budget. `doc/design_failures.rst` keeps the failures met while building the
+channel, and `doc/crossings.rst` the crossings run.
