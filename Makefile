@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all sim test check crossings clean
+.PHONY: all sim test check crossings model-parameters plots clean
 all: build/monitor_cosim.so build/fast_stimulus.so build/layout/comparator.gds
 
 include rtl/build.mk
@@ -26,6 +26,38 @@ crossings: all
 	git describe --always --dirty > build/crossings/commit
 	$(CROSSINGS_COMMAND) > build/crossings/sim.log 2>&1; echo $$? > build/crossings/status
 	python3 doc/crossings.py build/crossings/sim.log "$$(cat build/crossings/status)" "$$(cat build/crossings/commit)" "$(CROSSINGS_COMMAND)" > doc/crossings.rst
+
+# The parameter set of the model at typical, for the logic bench and the tests
+model-parameters: all
+	signoff sim bench/parameters.toml parameters --corner tt --samples 0 --out build/parameters
+	cp build/parameters/spec/parameters/tt/model.parameters model/typical.parameters
+
+# The datasheet's curves, drawn outside CI from runs made here. Debian's
+# matplotlib serves /usr/bin/python3, which is not the python3 on PATH.
+PLOTS_PYTHON := /usr/bin/python3
+PLOTS_FAST := signoff sim signoff/monitor.toml fast --corner tt,slow,fast --samples 0 -j 3 --out build/plots/fast
+PLOTS_DNL := signoff sim signoff/monitor.toml dnl --corner tt --samples 40 -j 3 --out build/plots/dnl
+PLOTS_GLITCH := signoff sim signoff/monitor.toml glitch --corner tt --samples 0 --out build/plots/glitch
+
+# The curves are drawn whatever signoff's verdict, and doc/plots.txt records
+# its exit status. A run that left a figure out fails the plot script.
+define plots_run
+	echo '$(2)' > build/plots/$(1).command
+	$(2) > build/plots/$(1).log 2>&1; echo $$? > build/plots/$(1).status
+endef
+
+plots: all
+	$(PLOTS_PYTHON) -c "import matplotlib" 2>/dev/null || { \
+	    sudo_command=""; [ "$$(id -u)" -eq 0 ] || sudo_command="sudo"; \
+	    $$sudo_command apt-get update -q && \
+	    $$sudo_command env DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-matplotlib; }
+	rm -rf build/plots
+	mkdir -p build/plots
+	git describe --always --dirty > build/plots/commit
+	$(call plots_run,fast,$(PLOTS_FAST))
+	$(call plots_run,dnl,$(PLOTS_DNL))
+	$(call plots_run,glitch,$(PLOTS_GLITCH))
+	$(PLOTS_PYTHON) doc/plots.py build/plots
 
 clean:
 	rm -rf build

@@ -144,3 +144,17 @@ Noise vectors with spaces
 
 ngspice names each device's noise vector with spaces and a trailing space, and ``$var.suffix``
 splits at the dot, so the noise deck reached the rppd's thermal noise only by its quoted full name.
+
+Settings registered a channel early
+-----------------------------------
+
+Once the sequencer registered each channel's threshold, trim and polarity at the channel's start,
+the fast bench's stimulus, which moved its round on channel 3's valid, presented channel 0's code
+one edge late, and channel 0 compared against the previous round's code. The stimulus now takes
+channel 0's code from the coming round while channel 3 runs, as it already did for random_enable.
+
+String cases in Icarus
+----------------------
+
+The model first read its parameter file with a case statement on the parameter's name. Icarus 13
+compiles it and then stops at run time on a width mismatch, so the names are matched in a loop.

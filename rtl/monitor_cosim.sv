@@ -22,6 +22,8 @@ module monitor_cosim (
   logic [1:0] code_channel;
   logic       valid;
 
+  // The vectors have no spare bit, and the analog benches judge the raw
+  // decisions, so the polarity is tied and the flags stay inside.
   monitor_ctrl controller (
       .clk          (control[8]),
       .rst_n        (control[7]),
@@ -29,6 +31,7 @@ module monitor_cosim (
       .mode_convert (control[5]),
       .random_enable(control[4]),
       .trim_half    (control[3:0]),
+      .overvoltage  (4'b0000),
       .threshold0   (thresholds[31:24]),
       .threshold1   (thresholds[23:16]),
       .threshold2   (thresholds[15:8]),
@@ -43,7 +46,8 @@ module monitor_cosim (
       .above        (above),
       .code         (code),
       .code_channel (code_channel),
-      .valid        (valid)
+      .valid        (valid),
+      .flag         ()
   );
 
   // sel0 comes first in the node list

@@ -7,6 +7,9 @@
 // (conversion) decision cycles; the next channel starts on the edge that
 // registers the last decision. Track, sel and latch_clk change on the falling
 // edge where the sequence needs it, all other outputs on the rising edge.
+// The mode, threshold, trim and polarity inputs are registered when a channel
+// starts, and each decision reaches its channel's flag through a deglitch that
+// needs eight equal decisions against the flag to move it.
 module monitor_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,6 +20,7 @@ module monitor_ctrl (
     input  logic [7:0] threshold2,
     input  logic [7:0] threshold3,
     input  logic [3:0] trim_half,
+    input  logic [3:0] overvoltage,
     input  logic       decision,
     output logic [3:0] sel,
     output logic       track,
@@ -28,7 +32,8 @@ module monitor_ctrl (
     output logic [3:0] above,
     output logic [7:0] code,
     output logic [1:0] code_channel,
-    output logic       valid
+    output logic       valid,
+    output logic [3:0] flag
 );
 
   typedef enum logic [1:0] {
@@ -39,6 +44,7 @@ module monitor_ctrl (
   } state_t;
 
   localparam logic [9:0] LFSR_SEED = 10'b10_1101_1001;
+  localparam logic [2:0] DEGLITCH_LAST = 3'd7;
 
   state_t     state;
   logic [3:0] wait_count;
@@ -53,9 +59,17 @@ module monitor_ctrl (
   logic       latch_arm;
   logic       latch_rise;
   logic       latch_fall;
-  logic [7:0] threshold_selected;
+  logic [7:0] threshold_next;
+  logic [7:0] channel_threshold;
+  logic       channel_trim;
+  logic       channel_overvoltage;
   logic [7:0] bits_next;
   logic       start;
+  logic       finish;
+  logic       channel_above;
+  logic       out_of_range;
+  logic [3:0] polarity;
+  logic [2:0] disagree_count[4];
 
   // LFSR 1 + x^3 + x^10
   always_ff @(posedge clk or negedge rst_n) begin
@@ -63,19 +77,39 @@ module monitor_ctrl (
     else lfsr <= {lfsr[8:0], lfsr[9] ^ lfsr[2]};
   end
 
+  assign next_channel = (state == IDLE) ? 2'd0 : channel + 2'd1;
+
   always_comb begin
-    case (channel)
-      2'd0: threshold_selected = threshold0;
-      2'd1: threshold_selected = threshold1;
-      2'd2: threshold_selected = threshold2;
-      default: threshold_selected = threshold3;
+    case (next_channel)
+      2'd0: threshold_next = threshold0;
+      2'd1: threshold_next = threshold1;
+      2'd2: threshold_next = threshold2;
+      default: threshold_next = threshold3;
     endcase
   end
 
-  assign next_channel = (state == IDLE) ? 2'd0 : channel + 2'd1;
-  assign bits_next    = (decision ? dac_bits : dac_bits & ~trial) | (trial >> 1);
-  assign start        = (state == IDLE)
-                      || ((state == DECIDE) && (!converting || trial[0]));
+  assign bits_next = (decision ? dac_bits : dac_bits & ~trial) | (trial >> 1);
+  assign finish    = (state == DECIDE) && (!converting || trial[0]);
+  assign start     = (state == IDLE) || finish;
+
+  // Channel decision, from the last trial's code when converting
+  assign channel_above = converting ? (bits_next >= channel_threshold) : decision;
+  assign out_of_range  = (channel_above == channel_overvoltage);
+
+  // Channel settings, held from the channel's start to its last decision
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      converting          <= 1'b0;
+      channel_threshold   <= '0;
+      channel_trim        <= 1'b0;
+      channel_overvoltage <= 1'b0;
+    end else if (start) begin
+      converting          <= mode_convert;
+      channel_threshold   <= threshold_next;
+      channel_trim        <= trim_half[next_channel];
+      channel_overvoltage <= overvoltage[next_channel];
+    end
+  end
 
   // Sequencer
   always_ff @(posedge clk or negedge rst_n) begin
@@ -83,7 +117,6 @@ module monitor_ctrl (
       state        <= IDLE;
       wait_count   <= '0;
       channel      <= '0;
-      converting   <= 1'b0;
       trial        <= '0;
       sel_rise     <= '0;
       track_rise   <= 1'b0;
@@ -109,12 +142,11 @@ module monitor_ctrl (
         end
         HOLD: begin
           state      <= DECIDE;
-          converting <= mode_convert;
           sel_rise   <= '0;
           track_rise <= 1'b0;
           dac_drive  <= 1'b1;
-          dac_bits   <= mode_convert ? 8'b1000_0000 : threshold_selected;
-          dac_trim   <= trim_half[channel];
+          dac_bits   <= converting ? 8'b1000_0000 : channel_threshold;
+          dac_trim   <= channel_trim;
           trial      <= 8'b1000_0000;
           latch_arm  <= 1'b1;
         end
@@ -124,16 +156,16 @@ module monitor_ctrl (
             trial    <= trial >> 1;
           end
           if (!converting) begin
-            above[channel] <= decision;
-            code           <= dac_bits;
+            code <= dac_bits;
           end else if (trial[0]) begin
             code <= bits_next;
           end
-          if (start) begin
-            code_channel <= channel;
-            valid        <= 1'b1;
-            dac_drive    <= 1'b0;
-            latch_arm    <= 1'b0;
+          if (finish) begin
+            above[channel] <= channel_above;
+            code_channel   <= channel;
+            valid          <= 1'b1;
+            dac_drive      <= 1'b0;
+            latch_arm      <= 1'b0;
           end
         end
         default: ;
@@ -147,6 +179,30 @@ module monitor_ctrl (
         sel_rise   <= 4'b0001 << next_channel;
         track_rise <= 1'b1;
         reset_top  <= 1'b1;
+      end
+    end
+  end
+
+  // Deglitch
+  // A flag moves on the eighth decision in a row that disagrees with it. A
+  // decision under a new polarity starts a new count, so that decisions of
+  // the old sense never add to it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      flag     <= '1;
+      polarity <= '0;
+      for (int index = 0; index < 4; index++) disagree_count[index] <= '0;
+    end else if (finish) begin
+      polarity[channel] <= channel_overvoltage;
+      if (out_of_range == flag[channel]) begin
+        disagree_count[channel] <= '0;
+      end else if (polarity[channel] != channel_overvoltage) begin
+        disagree_count[channel] <= 3'd1;
+      end else if (disagree_count[channel] == DEGLITCH_LAST) begin
+        flag[channel]           <= out_of_range;
+        disagree_count[channel] <= '0;
+      end else begin
+        disagree_count[channel] <= disagree_count[channel] + 3'd1;
       end
     end
   end

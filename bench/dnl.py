@@ -1,0 +1,94 @@
+"""DNL of the channel model with the DAC capacitances of this sample's schematic."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from bench import dac_capacitance
+from measure import dnl
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = ROOT / "model" / "typical.parameters"
+SOURCES = [ROOT / "model" / "transfer.sv", ROOT / "model" / "monitor_loop.sv", ROOT / "model" / "monitor_channel.sv",
+           ROOT / "rtl" / "monitor_ctrl.sv"]
+# 0.01 LSB a step over the full scale
+POINTS = 256 * 100 + 1
+
+
+class BenchError(Exception):
+    pass
+
+
+def parameters(template, capacitances, path):
+    """Writes template's parameter set to path with the ten capacitance lines replaced."""
+    try:
+        lines = Path(template).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{template}: {error.strerror}") from None
+    replaced = set()
+    written = ["# The DAC capacitances of this run, the rest as in " + Path(template).name]
+    for line in lines:
+        words = line.split()
+        if words and words[0] in capacitances:
+            if len(words) != 2 or words[0] in replaced:
+                raise BenchError(f"{template}: unreadable or repeated line {line!r}")
+            replaced.add(words[0])
+            line = f"{words[0]} {capacitances[words[0]]:.9e}"
+        written.append(line)
+    missing = sorted(set(capacitances) - replaced)
+    if missing:
+        raise BenchError(f"{template} lacks " + ", ".join(missing))
+    Path(path).write_text("\n".join(written) + "\n")
+    return Path(path)
+
+
+def run(command, directory, what):
+    result = subprocess.run(command, cwd=directory, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    Path(directory, what + ".log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{what} exited with {result.returncode}: {log.strip()[-400:]}")
+    return log
+
+
+def transfer(parameter_path, directory, points=POINTS):
+    """The model's transfer under the sequencer, noiseless, as a file of "VIN CODE" lines."""
+    directory = Path(directory)
+    program = directory / "transfer.vvp"
+    output = directory / "transfer.txt"
+    output.unlink(missing_ok=True)
+    run(["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in SOURCES], directory, "iverilog")
+    log = run(["vvp", "-n", str(program), f"+parameters={Path(parameter_path).resolve()}", "+noiseless",
+               f"+points={points}", f"+transfer={output}"], directory, "vvp")
+    # Any message of the model or the testbench is a fault; only $finish may speak.
+    spoken = [line for line in log.splitlines() if line.strip() and "$finish called" not in line]
+    if spoken:
+        raise BenchError(f"vvp: {spoken[0]}")
+    return output
+
+
+def main():
+    try:
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"dnl: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        capacitances = dac_capacitance.measure(header, netlist, directory)
+        parameter_path = parameters(TYPICAL, capacitances, directory / "dac.parameters")
+        figures, _ = dnl.judge(dnl.read(transfer(parameter_path, directory)))
+    except (dac_capacitance.CapacitanceError, BenchError, dnl.TransferError, OSError) as error:
+        print(f"dnl: {error}", file=sys.stderr)
+        return 1
+    for name, value in capacitances.items():
+        print(f"{name}_ff = {value * 1e15:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

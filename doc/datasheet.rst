@@ -1,0 +1,299 @@
+titer-rail datasheet
+====================
+
+titer-rail watches four supply rails and tells, for each rail, whether it is above or below its own
+threshold. Each rail is divided down by an rppd attenuator into a window of 0.1 to 0.4 V. One
+charge-redistribution SAR path on IHP SG13G2 serves all four rails. In fast-compare mode the DAC
+is preset to the channel's 8-bit threshold code, so a single comparison gives the decision 400 ns
+after sampling starts. A 10-bit LFSR (1 + x^3 + x^10) delays each sample instant by 0 to 7 clock
+cycles, and a deglitch of 8 equal decisions turns the raw decisions into one flag a rail. The same
+path makes full 8-step conversions.
+
+The analog path is hand-written SPICE with sg13_lv MOS, rppd and cap_cmim: attenuators, a 4:1
+transmission-gate mux, bottom-plate sampling gates with a top-plate reset and a replica, a binary
+cap_cmim DAC of 2.09 pF with tri-state plate drivers, a resistor-loaded preamplifier and a StrongARM
+latch with an SR latch. The comparator (preamplifier and latch) is drawn. The sequencer is
+synthesisable SystemVerilog.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Pin
+     - Dir
+     - Function
+   * - rail0 to rail3
+     - in
+     - monitored rails, through attenuators of 1:20, 1:13, 1:7 and 1:5
+   * - vdd, vss
+     - supply
+     - 1.2 V analog and logic supply, ground
+   * - vref
+     - in
+     - 0.9 V DAC reference, from a source of at most 200 Ohm
+   * - vcm
+     - in
+     - 0.3 V common mode for the top plate and the replica, from a source of at most 1 kOhm
+   * - ibias
+     - in
+     - 10 uA bias current into the IP, mirrored to the preamplifier's tail
+   * - clk, rst_n
+     - in
+     - 10 MHz clock, asynchronous active-low reset
+   * - mode_convert
+     - in
+     - 0 for fast compares, 1 for 8-step conversions
+   * - random_enable
+     - in
+     - 1 offsets each sample instant by 0 to 7 cycles from the LFSR
+   * - threshold0 to threshold3 [7:0]
+     - in
+     - threshold code of each channel
+   * - trim_half [3:0]
+     - in
+     - half-LSB trim of each channel
+   * - overvoltage [3:0]
+     - in
+     - 1 when the channel's flag watches for "above", 0 for "below"
+   * - flag [3:0]
+     - out
+     - deglitched out-of-range flag of each channel
+   * - above [3:0]
+     - out
+     - last raw decision of each channel
+   * - code [7:0], code_channel [1:0], valid
+     - out
+     - conversion result or compared code, its channel, and a one-cycle strobe
+
+mode_convert, the threshold codes, trim_half and overvoltage are registered when a channel starts,
+so a change takes effect at the next channel boundary and never in the middle of a compare.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     -
+     - 125 C
+   * - Clock
+     -
+     - 10 MHz
+     -
+   * - vref, source resistance
+     -
+     - 0.9 V, 200 Ohm
+     -
+   * - vcm, source resistance
+     -
+     - 0.3 V, 1 kOhm
+     -
+   * - ibias
+     -
+     - 10 uA
+     -
+
+The LSB at the divided input is 0.9 V / 256 = 3.52 mV.
+
+Monitored windows
+-----------------
+
+Each attenuator is a string of identical 4.5 kOhm rppd units with one unit to ground, so its ratio
+holds over process and temperature. The window of each rail is the image of 0.1 to 0.4 V, where the
+mux's transmission gates conduct at the slow corner when cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 22 22 30
+
+   * - Rail
+     - Ratio
+     - Nominal rail
+     - Window
+     - LSB at the rail
+   * - rail0
+     - 1:20
+     - 5.0 V
+     - 2.0 to 8.0 V
+     - 70.3 mV
+   * - rail1
+     - 1:13
+     - 3.3 V
+     - 1.3 to 5.2 V
+     - 45.7 mV
+   * - rail2
+     - 1:7
+     - 1.8 V
+     - 0.7 to 2.8 V
+     - 24.6 mV
+   * - rail3
+     - 1:5
+     - 1.2 V
+     - 0.5 to 2.0 V
+     - 17.6 mV
+
+The decision is "above" when the divided rail exceeds (code + trim_half / 2) x LSB. For example,
+an overvoltage threshold of 5.5 V on rail0 is 78.2 LSB at the divided input, so code 78 trips at
+78 x 70.3 mV = 5.48 V on the rail. At test, the code and trim_half are set from each part's
+measured trip point.
+
+Sequence and timing
+-------------------
+
+The sequencer visits the channels in turn. Each channel starts with its offset cycles, 0 to 7 from
+the LFSR when random_enable is 1, during which the channel is already selected and tracking with the
+top plate reset. A fast compare then takes four cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time
+     - Event
+   * - 0
+     - start of the two sample cycles: select, track and top-plate reset high, DAC drivers off
+   * - 200 ns (rise)
+     - top-plate reset low, the sample instant
+   * - 250 ns (fall)
+     - track and select low
+   * - 300 ns (rise)
+     - DAC drivers on with the threshold code
+   * - 350 ns (fall)
+     - latch clock high, the StrongARM decides
+   * - 400 ns (rise)
+     - decision registered, valid pulsed, drivers off; the next channel starts
+
+A conversion replaces the last three rows by eight bit trials, one a cycle, and its result is known
+11 cycles after its start. The sampling gates and the DAC drivers meet at the 400 ns edge, so the
+sampler lets the gates open only once the drivers' own enable has fallen.
+
+A flag moves on the eighth decision in a row of that channel that disagrees with it, and any
+agreeing decision restarts the count. In fast compares one channel decides every 16 to 44 cycles,
+depending on the four offsets drawn, so a flag follows a lasting change of its rail within 8 x 1.6 us
+= 12.8 us to 8 x 4.4 us = 35.2 us. Flags reset to 1, the fail-safe state: until the monitor has seen
+eight good decisions of a rail, it cannot vouch for it. A change of overvoltage restarts the count
+and leaves the flag as it is.
+
+Specification and results
+-------------------------
+
+RESULTS
+
+Accuracy and trim
+-----------------
+
+CI applies no trim, and without mismatch every channel trips within 0.05 LSB of its ideal level at
+every corner (row trip_error). Mismatch adds the comparator's offset and each attenuator's ratio
+error. Referred to the divided input through the in-channel gain of 0.66, the comparator's offset
+sigma is 0.69 mV (0.20 LSB), shared by all channels. Each attenuator adds its own ratio error,
+0.19 to 0.28 LSB sigma at the top of its window. Untrimmed, a channel's error is then about 0.35 LSB
+sigma. Over 8 mismatch samples of the whole channel, no fast compare at 1 LSB from its threshold
+went wrong, and the worst trip error of a sample was 0.38 LSB.
+
+At test, each channel's threshold code and trim_half bit absorb its own offset and ratio error to
+within a quarter LSB, 0.88 mV at the divided input.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the decision
+noise is an estimate. The noise bench adds the preamplifier's noise from .noise, the kT/C of the
+held top plate and replica, and an assumed share of 0.5 mV rms at the StrongARM's inputs, all
+referred to the divided input. The model takes the same estimate and adds it to each decision.
+
+Power
+-----
+
+The analog power from vdd, vref and vcm during continuous fast compares is the row analog_power.
+The attenuators draw their power from the rails, apart from it.
+
+Layout
+------
+
+The comparator is drawn in Magic from the kit's generators, 75.7 um by 39.0 um (2952 um^2), with
+an input pair in a cross-quad and the rppd loads interdigitated. It passes DRC and LVS, and its
+extracted netlist stands in the channel's benches.
+
+.. image:: comparator_layout.png
+
+Curves
+------
+
+The curves below are drawn by ``make plots``, which runs the benches named under each one and
+records its commit and commands in ``doc/plots.txt``.
+
+.. image:: trip_error.png
+
+Trip error of each channel at the three corners, from the fast bench on transistors (schematic
+blocks with the extracted comparator), no mismatch.
+
+.. image:: dnl.png
+
+DNL of the model over 40 capacitor-mismatch samples of the schematic's DAC at typical.
+
+.. image:: false_trips.png
+
+Share of decisions at which a flag stood falsely set, against the phase of the disturbance, for
+fixed-instant and random sampling (model, parameters measured at typical).
+
+The model
+---------
+
+``model/monitor_channel.sv`` is a real-number model of the channel. The selected rail is divided by
+its ratio and tracked. When the top-plate reset opens, the sampled input is held and kT/C noise of
+the top plate and of the replica is drawn from a seeded generator. With the drivers on, the top
+plate moves by charge sharing, gain x (VDAC - vin), where VDAC is vref times the set bits' share of
+the array (the dummy halves included) and the gain is the array over the array plus the top
+plate's parasitic. At each rise of the latch clock the comparator decides on replica minus top plus
+its offset and noise. It runs under ``rtl/monitor_ctrl.sv`` exactly as the transistors do.
+
+Its parameters come as one set, a file of name and value lines. Each model bench measures the set at
+its corner from block runs (divider ratios, DAC capacitances by an AC run, the in-channel gain, the
+comparator's offset by bisection, its noise estimate and decision delay), so the model never runs on
+numbers from another corner. ``model/typical.parameters`` holds the set at typical for the logic
+bench and is made by ``make model-parameters``.
+
+What changed from the published monitor
+---------------------------------------
+
+The random-sampling monitor of "A Multi-Channel Voltage Level Monitoring Concept for Automotive
+Environments by Means of Random Sampling" was shown only by a digital simulation of its converter,
+scheduler and deglitch (part III of that thesis). We carry it to transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Change
+     - Why
+   * - Transistors at 1.2 V on SG13G2
+     - The thesis stops at a behavioural simulation. Every analog row here is judged on sg13_lv
+       transistors at three corners.
+   * - rppd attenuators that place each window in 0.1 to 0.4 V
+     - The 1.2 V switches conduct only at low input at the slow corner when cold. Identical units keep
+       each ratio exact over process and temperature, in place of the multiplexed capacitive input
+       divider of the thesis (its figure 5.6).
+   * - Bottom-plate sampling with a replica on the comparator's other input
+     - The top-plate sampling of the thesis (its figure 5.3) puts the switches' charge on the
+       compared node. Bottom-plate sampling fixes the top plate's charge at one instant, and the
+       replica turns the reset pedestal into common mode.
+   * - An 8-bit DAC with a 3.52 mV LSB
+     - 8 bits over a 0.9 V reference give the 1 LSB decision that the rails need, with 256 unit
+       capacitors of 8.2 fF, so kT/C stays near 45 uV and the array at 2.09 pF.
+   * - Reference and common mode from the bench
+     - The 0.9 V reference and the 0.3 V common mode come from outside through 200 Ohm and 1 kOhm, so
+       the IP holds no reference of its own, and the benches drive them through that impedance.
