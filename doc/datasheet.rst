@@ -191,7 +191,201 @@ and leaves the flag as it is.
 Specification and results
 -------------------------
 
-RESULTS
+Every row of the specification and the project's own rows, from ``signoff run`` on both
+configurations in the ``.ci/run`` of a clean clone at commit 5f972dc. "Channel" is the whole
+channel on transistors, its blocks on the schematic with the extracted comparator and the sequencer
+in the loop. "Model" is the real-number model with its parameters measured from those blocks at the
+same corner. An empty cell is a corner at which the row is not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 15 10 10 20 10
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Bench
+   * - fast_compare_wrong
+     - 0 decisions
+     - 0
+     - 0
+     - 0
+     - transistors, channel
+     - fast
+   * - fast_compare_cycles
+     - 4 cycles
+     - 4
+     - 4
+     - 4
+     - transistors, channel
+     - fast
+   * - trim_half_wrong
+     - 0 decisions
+     - 0
+     - 0
+     - 0
+     - transistors, channel
+     - fast
+   * - trip_error
+     - 0.1 LSB
+     - 0.011 LSB
+     - 0.011 LSB
+     - 0.050 LSB
+     - transistors, channel
+     - fast
+   * - fast_compare_mismatch_wrong
+     - 0 decisions
+     - 0 (8 samples)
+     -
+     -
+     - transistors, channel
+     - fast
+   * - conversion_error
+     - 1 LSB
+     - 0.297 LSB
+     -
+     -
+     - transistors, channel
+     - convert
+   * - analog_power
+     - 0.3 mW
+     - 0.062 mW
+     -
+     -
+     - transistors, channel
+     - fast
+   * - divider power (apart)
+     -
+     - 0.478 mW
+     - 0.439 mW
+     - 0.520 mW
+     - transistors, channel
+     - fast
+   * - divider_thevenin (-40 and 125 C)
+     - 5 kOhm
+     - 4.36 kOhm
+     - 4.79 kOhm
+     - 3.92 kOhm
+     - schematic
+     - divider
+   * - divider_ratio_sigma0 to 3
+     - 0.5 LSB
+     - 0.21, 0.28, 0.21, 0.19 LSB (40 samples)
+     -
+     -
+     - schematic
+     - divider
+   * - comparator_offset_sigma
+     - 1.5 mV
+     - 0.457 mV (40 samples)
+     -
+     -
+     - extracted
+     - offset
+   * - comparator_decision
+     - 20 ns
+     -
+     - 3.80 ns
+     -
+     - extracted
+     - decision
+   * - reset_pedestal
+     - 0.4 mV
+     - 0.041 mV
+     - 0.026 mV
+     - 0.045 mV
+     - transistors, channel
+     - sampler
+   * - preamp_gain
+     - at least 3.5
+     - 6.62
+     - 8.45
+     - 4.90
+     - schematic
+     - preamp
+   * - decision_noise (estimate)
+     - 400 uV
+     - 215 uV
+     - 169 uV
+     - 288 uV
+     - transistors, channel
+     - noise
+   * - model_trip
+     - 0.5 LSB
+     - 0.064 LSB
+     - 0.064 LSB
+     - 0.103 LSB
+     - model against channel
+     - trip
+   * - dnl
+     - 0.5 LSB
+     - 0.170 LSB (worst of 40 samples)
+     -
+     -
+     - model, DAC from the schematic
+     - dnl
+   * - glitch_rejection (stretch)
+     - at least 10
+     - 39.8
+     -
+     -
+     - model
+     - glitch
+   * - enob (stretch)
+     - at least 7.5
+     - 7.92
+     -
+     -
+     - model
+     - enob
+   * - logic_bench_failures
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - logic
+   * - logic_reset_unknowns
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - logic
+   * - flow_route_violations
+     - 0
+     - 0
+     -
+     -
+     - stock flow
+     - flow
+   * - flow_setup_slack (slow and fast)
+     - at least 0 ns
+     - 27.85 ns
+     -
+     -
+     - stock flow
+     - flow
+   * - flow_hold_slack (slow and fast)
+     - at least 0 ns
+     - 0.096 ns
+     -
+     -
+     - stock flow
+     - flow
+
+Four planted slips are caught in the same run: a crossed finger in the comparator's input quad (by
+LVS), a preamp pair typed ten times too narrow (by preamp_gain), a DAC bit 6 one unit short (by dnl)
+and a deglitch that moves a flag after 7 decisions (by logic_bench_failures).
+
+The model trips 0.06 LSB below the channel at tt and slow. At the fast corner the gap grows with the
+code, from 0.01 LSB at the bottom of the windows to 0.10 LSB at the top, alike on all four channels.
+The model takes each attenuator's ratio at mid-window, so we take the gap for the ratio's change
+across the window at 125 C, which we have not traced further. The flow's route figure is the
+detailed router's own count; no DRC was run on the flow's GDS.
 
 Accuracy and trim
 -----------------
@@ -201,8 +395,8 @@ every corner (row trip_error). Mismatch adds the comparator's offset and each at
 error. Referred to the divided input through the in-channel gain of 0.66, the comparator's offset
 sigma is 0.69 mV (0.20 LSB), shared by all channels. Each attenuator adds its own ratio error,
 0.19 to 0.28 LSB sigma at the top of its window. Untrimmed, a channel's error is then about 0.35 LSB
-sigma. Over 8 mismatch samples of the whole channel, no fast compare at 1 LSB from its threshold
-went wrong, and the worst trip error of a sample was 0.38 LSB.
+sigma. Over the 8 mismatch samples of the whole channel in the run above, no fast compare at 1 LSB
+from its threshold went wrong, and the worst trip error of a sample was 0.38 LSB.
 
 At test, each channel's threshold code and trim_half bit absorb its own offset and ratio error to
 within a quarter LSB, 0.88 mV at the divided input.

@@ -17,22 +17,24 @@ rail3 -[divider 1:5 ]-+  sel[3:0]       track               tri-state inverters 
                                                                                     +-- NMOS reset to vcm (reset_top)
                                                       replica 1 pF, reset to vcm -------- other preamp input
 
-monitor_ctrl (SystemVerilog): sequencer, SAR register, LFSR
+monitor_ctrl (SystemVerilog): sequencer, SAR register, LFSR, deglitch and flags
 ```
 
 The supply is 1.08 to 1.32 V, the clock 10 MHz. The bench supplies vref = 0.9 V through 200 Ohm,
-vcm = 0.3 V through 1 kOhm and a 10 uA bias current, so the LSB is 3.52 mV.
+vcm = 0.3 V through 1 kOhm and a 10 uA bias current, so the LSB is 3.52 mV. Each channel's flag
+moves after 8 equal decisions of that channel. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
 The whole channel runs its blocks on the schematic (hand-written SPICE with estimated wire loads)
 and the comparator on the netlist extracted from its drawn layout, with the sequencer running in
 ngspice through d_cosim. The comparator's own benches run on that extracted netlist too, and the
-preamp bench runs the preamp and latch on the schematic. No figure comes from the model, which is
-not built yet. The figures are from `signoff run` on both configurations in the `.ci/run` of a clean
-clone. An empty cell is a corner at which the row is not run.
+preamp bench runs the preamp and latch on the schematic. The model rows run the channel's
+real-number model under the sequencer in Icarus, with its parameters measured from block runs at
+the same corner. The figures are from `signoff run` on both configurations in the `.ci/run` of a
+clean clone at commit 5f972dc. An empty cell is a corner at which the row is not run.
 
-| row | limit | tt | slow | fast | bench | netlist |
+| row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
 | fast_compare_wrong | 0 decisions | 0 | 0 | 0 | fast | channel |
 | fast_compare_cycles | 4 cycles | 4 | 4 | 4 | fast | channel |
@@ -49,14 +51,30 @@ clone. An empty cell is a corner at which the row is not run.
 | reset_pedestal | 0.4 mV | 0.041 mV | 0.026 mV | 0.045 mV | sampler | channel |
 | preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp | schematic |
 | decision_noise, an estimate | 400 uV | 215 uV | 169 uV | 288 uV | noise | channel |
+| model_trip | 0.5 LSB | 0.064 LSB | 0.064 LSB | 0.103 LSB | trip | model against channel |
+| dnl | 0.5 LSB | 0.170 LSB (worst of 40 samples) | | | dnl | model, DAC from the schematic |
+| glitch_rejection, stretch | at least 10 | 39.8 | | | glitch | model |
+| enob, stretch | at least 7.5 | 7.92 | | | enob | model |
+| logic_bench_failures | 0 | 0 | | | logic | RTL in Icarus |
+| logic_reset_unknowns | 0 | 0 | | | logic | RTL in Icarus |
+| flow_route_violations | 0 | 0 | | | flow | stock flow |
+| flow_setup_slack, worst of slow and fast | at least 0 ns | 27.85 ns | | | flow | stock flow |
+| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.096 ns | | | flow | stock flow |
 
-"channel" means the schematic blocks with the extracted comparator. signoff's own table marks every
-row "met on the schematic", also where the comparator is extracted, and notes that the kit's
-sg13g2_buf_1 in those benches is simulated from its SPICE netlist. The run folders' `cells.spice`
-hold the comparator as "extracted by Magic". In `signoff/comparator.toml` the drawn comparator
-passes DRC, LVS and extraction (2952 um^2), and comparator_decision is 3.80 ns at slow on the
-extracted netlist. Both planted faults are caught: a crossed finger in the input quad by LVS, and a
-preamp pair typed 9.6 um wide by preamp_gain.
+"channel" means the schematic blocks with the extracted comparator, and "model" the model with
+parameters from those blocks. signoff's own table marks every row "met on the schematic", also
+where the comparator is extracted, and notes that the kit's sg13g2_buf_1 in those benches is
+simulated from its SPICE netlist. The run folders' `cells.spice` hold the comparator as "extracted by
+Magic". In `signoff/comparator.toml` the drawn comparator passes DRC, LVS and extraction
+(2952 um^2), and comparator_decision is 3.80 ns at slow on the extracted netlist.
+
+Four planted faults are caught: a crossed finger in the input quad by LVS, a preamp pair typed
+9.6 um wide by preamp_gain, a DAC bit 6 one unit short by dnl, and a deglitch that moves a flag
+after 7 decisions by logic_bench_failures.
+
+The flow's route figure is the detailed router's own count. The router skips some enclosure rules
+on Cont and Via1 (its warning DRT-0349), and no DRC was run on the GDS that the flow writes, which
+the IP does not use.
 
 The crossings of supply, temperature and passives, run once outside CI by `make crossings`, are in
 `doc/crossings.rst`. Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
@@ -73,7 +91,9 @@ The crossings of supply, temperature and passives, run once outside CI by `make 
 | latch | `circuit/latch.spice` | PMOS StrongARM with its own inverted clock, NOR SR latch |
 | comparator | `circuit/comparator.spice`, `layout/comparator.tcl` | preamp and latch, drawn in Magic from the kit's generators (75.7 um by 39.0 um) |
 | channel | `circuit/channel.spice` | the level above, included by the benches |
-| sequencer | `rtl/monitor_ctrl.sv` | fast compares and conversions channel by channel, LFSR sample offsets |
+| model | `model/monitor_channel.sv` | real-number model of the channel, its parameter set in one file |
+| sequencer | `rtl/monitor_ctrl.sv` | fast compares and conversions channel by channel, LFSR sample offsets, deglitch and flags |
+| flow | `flow/run.sh` | the stock OpenROAD flow over the sequencer at 10 MHz, slow and fast corners with a 5 % derate |
 
 ### Sequencer ports
 
@@ -84,9 +104,11 @@ The crossings of supply, temperature and passives, run once outside CI by `make 
 | random_enable | in | 1 offsets each sample instant by 0 to 7 cycles |
 | threshold0..3[7:0] | in | threshold code of each channel |
 | trim_half[3:0] | in | half-LSB trim of each channel, set at test with the codes |
+| overvoltage[3:0] | in | 1: the channel's flag follows "above", 0: "below" |
 | decision | in | comparator output |
 | sel[3:0], track, reset_top, dac_drive, dac_bits[7:0], dac_trim, latch_clk | out | analog controls |
 | above[3:0], code[7:0], code_channel[1:0], valid | out | raw decisions, conversion result and its strobe |
+| flag[3:0] | out | deglitched out-of-range flags, 8 equal decisions to move, 1 from reset |
 
 A fast compare takes 4 cycles from the start of its two sample cycles to the edge that registers
 the decision, and a conversion 11. trim_half is a bit per channel because each channel's divider has
@@ -103,9 +125,14 @@ make test     # known-answer tests of the project's own measurements
 
 `make sim` runs the fast-compare bench at typical and prints each decision. `make crossings` runs
 it at the crossings of the specification's ranges and writes `doc/crossings.rst`, and `make
-layout-image` draws `doc/comparator_layout.png`. The build needs ngspice 45 with vlnggen,
-Verilator, g++, Python 3, Magic, and KLayout's Python module under `$PYTHON_EXE`, with the IHP
-SG13G2 kit under `$PDK_ROOT`.
+layout-image` draws `doc/comparator_layout.png`. `make plots` draws the datasheet's curves from runs
+of its own and installs Debian's python3-matplotlib for them. `make model-parameters` writes
+`model/typical.parameters`, the model's parameter set at typical, which the logic bench uses.
+
+The build needs ngspice 45 with vlnggen, Verilator, Icarus Verilog 13 (Debian's 12 stops on the
+model), g++, Python 3, Magic, KLayout with its Python module under `$PYTHON_EXE`, Yosys with
+read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, with the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
 The `signoff` command is a required tool. It runs every bench at the tt, slow and fast corners of
 `signoff/monitor.limits.toml`, checks the drawn comparator's DRC, LVS and extraction in
@@ -115,12 +142,14 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing i
 
 ## Run times
 
-In the `.ci/run` of a clean clone, the fast bench took 107 s of one core at tt for its 13.75 us of
-circuit time, the convert bench 67 s and each offset sample 90 s. The whole `.ci/run` took 674 s on
-8 cores, 634 s of it in the monitor's spec checks.
+In the `.ci/run` of a clean clone at commit 5f972dc, the whole run took 1018 s on 8 cores, 872 s of
+it in the monitor's spec checks and 91 s in its planted faults. Earlier clean-clone runs gave the fast
+bench 107 s of one core at tt for its 13.75 us of circuit time, the convert bench 67 s and each
+offset sample 90 s. Each trip bench took about 260 s of one core, most of it in the block runs that
+measure the model's parameters, the glitch and enob benches about 190 s, and the flow 113 s.
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan and of the first landing, the divider spread
-and the decision-error budget. `doc/design_failures.rst` keeps the failures met while building the
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the review of the plan and of
+the first landing, the divider spread and the decision-error budget. `doc/design_failures.rst` keeps the failures met while building the
 channel, and `doc/crossings.rst` the crossings run.
