@@ -1,9 +1,9 @@
 """The DAC's plate capacitances from the schematic, by one small-signal run of ngspice."""
 
 import math
-import re
-import subprocess
 from pathlib import Path
+
+from . import spice
 
 PLATES = {
     "capacitance7": "bot7",
@@ -19,7 +19,6 @@ PLATES = {
 }
 FREQUENCY = 1e6
 BOTTOM_LEVEL = 0.25
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PREFIX = "plate "
 
 
@@ -59,16 +58,6 @@ def deck(header, netlist):
     return "\n".join(lines)
 
 
-def startup(header):
-    """An ngspice start-up file beside the deck that loads the kit's compiled models."""
-    match = re.search(r"^\.lib\s+(\S+)", Path(header).read_text(), re.MULTILINE)
-    if match is None:
-        raise CapacitanceError(f"{header}: no .lib line names the kit's models")
-    compiled = Path(match.group(1)).parent.parent / "osdi"
-    lines = ["set num_threads=1", "set numdgt=10"] + [f"osdi {compiled / name}" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
-
 def read(log):
     """The ten capacitances from the run's output, in farads, or an error naming what is missing."""
     found = {}
@@ -94,21 +83,12 @@ def read(log):
 
 
 def measure(header, netlist, directory, name="capacitance"):
-    """Runs the deck in directory and returns the ten capacitances by name, in farads."""
-    directory = Path(directory)
-    (directory / ".spiceinit").write_text(startup(header))
-    deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
-    deck_path.write_text(deck(Path(header).resolve(), Path(netlist).resolve()))
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise CapacitanceError(f"ngspice exited with {result.returncode}, see {log_path}")
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if errors:
-        raise CapacitanceError(f"ngspice reports {errors[0].strip()!r}, see {log_path}")
+    """Runs the deck in its own folder under directory and returns the ten capacitances by name, in farads."""
     try:
-        return read(log)
+        output, folder = spice.execute(name, deck(Path(header).resolve(), Path(netlist).resolve()), directory)
+    except spice.SimulationError as error:
+        raise CapacitanceError(str(error)) from None
+    try:
+        return read(output)
     except CapacitanceError as error:
-        raise CapacitanceError(f"{error}, see {log_path}") from None
+        raise CapacitanceError(f"{error}, see {folder / (name + '.log')}") from None

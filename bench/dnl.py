@@ -1,17 +1,15 @@
 """DNL of the channel model with the DAC capacitances of this sample's schematic."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from bench import dac_capacitance
 from measure import dnl
+from measure import model
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "model" / "typical.parameters"
-SOURCES = [ROOT / "model" / "transfer.sv", ROOT / "model" / "monitor_loop.sv", ROOT / "model" / "monitor_channel.sv",
-           ROOT / "rtl" / "monitor_ctrl.sv"]
 # 0.01 LSB a step over the full scale
 POINTS = 256 * 100 + 1
 
@@ -43,26 +41,19 @@ def parameters(template, capacitances, path):
     return Path(path)
 
 
-def run(command, directory, what):
-    result = subprocess.run(command, cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    Path(directory, what + ".log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{what} exited with {result.returncode}: {log.strip()[-400:]}")
-    return log
-
-
 def transfer(parameter_path, directory, points=POINTS):
     """The model's transfer under the sequencer, noiseless, as a file of "VIN CODE" lines."""
     directory = Path(directory)
-    program = directory / "transfer.vvp"
     output = directory / "transfer.txt"
     output.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in SOURCES], directory, "iverilog")
-    log = run(["vvp", "-n", str(program), f"+parameters={Path(parameter_path).resolve()}", "+noiseless",
-               f"+points={points}", f"+transfer={output}"], directory, "vvp")
+    try:
+        program = model.build("transfer", directory)
+        lines = model.run(program, [f"+parameters={Path(parameter_path).resolve()}", "+noiseless",
+                                    f"+points={points}", f"+transfer={output}"])
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
     # Any message of the model or the testbench is a fault; only $finish may speak.
-    spoken = [line for line in log.splitlines() if line.strip() and "$finish called" not in line]
+    spoken = [line for line in lines if line.strip() and "$finish called" not in line]
     if spoken:
         raise BenchError(f"vvp: {spoken[0]}")
     return output

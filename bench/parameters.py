@@ -44,9 +44,8 @@ def measure(folder):
                            [f"ratio{index}" for index in range(4)], "bench/divider.spice")
 
     # DAC capacitances
-    (folder / "capacitance").mkdir(parents=True, exist_ok=True)
     capacitances = dac_capacitance.measure(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"),
-                                           folder / "capacitance")
+                                           folder)
 
     # in-channel gain, so the parasitic on the top plate
     gain, = spice.require(spice.run("sampler", spice.assemble(ROOT / "bench/sampler.spice"), folder)[0],

@@ -71,8 +71,8 @@ def start_file():
     return "\n".join(lines) + "\n"
 
 
-def run(name, text, folder, minutes=20):
-    """Runs a deck in its own folder and returns the figures it printed as name = number."""
+def execute(name, text, folder, minutes=20):
+    """Runs a deck in a folder of its own and returns its output; an ngspice error fails."""
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(start_file())
@@ -82,16 +82,23 @@ def run(name, text, folder, minutes=20):
                               text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from error
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}, see {folder / (name + '.log')}")
-    for line in (done.stdout + done.stderr).splitlines():
+    for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered \
                 or "timestep too small" in lowered:
-            raise SimulationError(f"{name}: {line.strip()}")
+            raise SimulationError(f"{name}: {line.strip()}, see {folder / (name + '.log')}")
+    return done.stdout, folder
+
+
+def run(name, text, folder, minutes=20):
+    """Runs a deck and returns the figures it printed as name = number, and its folder."""
+    output, folder = execute(name, text, folder, minutes)
     figures = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             try:
