@@ -192,7 +192,7 @@ Specification and results
 -------------------------
 
 Every row of the specification and the project's own rows, from ``signoff run`` on both
-configurations in the ``.ci/run`` of a clean clone at commit 5f972dc. "Channel" is the whole
+configurations in the ``.ci/run`` of a clean clone at commit 263aa32. "Channel" is the whole
 channel on transistors, its blocks on the schematic with the extracted comparator and the sequencer
 in the loop. "Model" is the real-number model with its parameters measured from those blocks at the
 same corner. An empty cell is a corner at which the row is not run.

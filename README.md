@@ -32,7 +32,7 @@ ngspice through d_cosim. The comparator's own benches run on that extracted netl
 preamp bench runs the preamp and latch on the schematic. The model rows run the channel's
 real-number model under the sequencer in Icarus, with its parameters measured from block runs at
 the same corner. The figures are from `signoff run` on both configurations in the `.ci/run` of a
-clean clone at commit 5f972dc. An empty cell is a corner at which the row is not run.
+clean clone at commit 263aa32. An empty cell is a corner at which the row is not run.
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
@@ -142,11 +142,12 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing i
 
 ## Run times
 
-In the `.ci/run` of a clean clone at commit 5f972dc, the whole run took 1018 s on 8 cores, 872 s of
-it in the monitor's spec checks and 91 s in its planted faults. Earlier clean-clone runs gave the fast
+In the `.ci/run` of a clean clone at commit 263aa32, the whole run took 1106 s on 8 cores, 946 s of
+it in the monitor's spec checks and 103 s in its planted faults. Earlier clean-clone runs gave the fast
 bench 107 s of one core at tt for its 13.75 us of circuit time, the convert bench 67 s and each
-offset sample 90 s. Each trip bench took about 260 s of one core, most of it in the block runs that
-measure the model's parameters, the glitch and enob benches about 190 s, and the flow 113 s.
+offset sample 90 s. In the run at 263aa32, each trip bench took about 290 s of
+one core, most of it in the block runs that measure the model's parameters, the glitch and enob
+benches about 205 s, and the flow 117 s on two cores.
 
 ## Documents
 
