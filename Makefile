@@ -1,8 +1,8 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all sim test check crossings model-parameters plots clean
-all: build/monitor_cosim.so build/fast_stimulus.so build/layout/comparator.gds
+.PHONY: all sim test check crossings mismatch model-parameters plots clean
+all: build/monitor_cosim.so build/fast_stimulus.so layout
 
 include rtl/build.mk
 include layout/layout.mk
@@ -26,6 +26,15 @@ crossings: all
 	git describe --always --dirty > build/crossings/commit
 	$(CROSSINGS_COMMAND) > build/crossings/sim.log 2>&1; echo $$? > build/crossings/status
 	python3 doc/crossings.py build/crossings/sim.log "$$(cat build/crossings/status)" "$$(cat build/crossings/commit)" "$(CROSSINGS_COMMAND)" > doc/crossings.rst
+
+# The whole channel's mismatch samples at the slow and fast corners, run once
+# outside CI, recorded whether they pass or not
+MISMATCH_COMMAND := signoff sim signoff/monitor.toml fast --corner slow,fast --samples 8 -j 4 --out build/mismatch/sim
+mismatch: all
+	mkdir -p build/mismatch
+	git describe --always --dirty > build/mismatch/commit
+	$(MISMATCH_COMMAND) > build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/status
+	python3 doc/mismatch.py build/mismatch/sim.log "$$(cat build/mismatch/status)" "$$(cat build/mismatch/commit)" "$(MISMATCH_COMMAND)" > doc/mismatch.rst
 
 # The parameter set of the model at typical, for the logic bench and the tests
 model-parameters: all

@@ -67,12 +67,52 @@ Xdivider rail0 rail1 rail2 rail3 divided0 divided1 divided2 divided3 0 divider
 Xmux divided0 divided1 divided2 divided3 vin sel0 sel1 sel2 sel3 vdd 0 mux
 Xsampler vin bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top replica vcm track reset_top dac_enable vdd 0 sampler
 Xdac bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half
-+ dac_drive dac_enable vref vdd 0 dac
++ dac_drive dac_enable dac_vref vdd dac_vss dac
+
+* DAC supply currents
+* A second DAC, its drivers held off, has its plates and top plate made to
+* follow the first's. Its vref and vss currents are then those of the plates'
+* own charging, through junctions and wiring, which the first DAC's currents
+* less these leave out.
+Vsense_vref vref dac_vref dc 0
+Vsense_vss dac_vss 0 dc 0
+Xdac_off off_bot7 off_bot6 off_bot5 off_bot4 off_bot3 off_bot2 off_bot1 off_bot0 off_botd0 off_botd1 off_top
++ bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half 0 off_enable off_vref vdd off_vss dac
+Vsense_off_vref vref off_vref dc 0
+Vsense_off_vss off_vss 0 dc 0
+Efollow_bot7 off_bot7 0 bot7 0 1
+Efollow_bot6 off_bot6 0 bot6 0 1
+Efollow_bot5 off_bot5 0 bot5 0 1
+Efollow_bot4 off_bot4 0 bot4 0 1
+Efollow_bot3 off_bot3 0 bot3 0 1
+Efollow_bot2 off_bot2 0 bot2 0 1
+Efollow_bot1 off_bot1 0 bot1 0 1
+Efollow_bot0 off_bot0 0 bot0 0 1
+Efollow_botd0 off_botd0 0 botd0 0 1
+Efollow_botd1 off_botd1 0 botd1 0 1
+Efollow_top off_top 0 top 0 1
+
 Vclk clk_source 0 dc 0
 Rclk clk_source latch_clk 100
 Xcomparator replica top latch_clk decision ibias vdd 0 comparator
 
-* channel routes
+* channel routes, as in the channel
+XCWDIVIDED0 divided0 0 cparasitic c=10f
+XCWDIVIDED1 divided1 0 cparasitic c=10f
+XCWDIVIDED2 divided2 0 cparasitic c=10f
+XCWDIVIDED3 divided3 0 cparasitic c=10f
+XCWVIN vin 0 cparasitic c=40f
+XCWB7 bot7 0 cparasitic c=60f
+XCWB6 bot6 0 cparasitic c=30f
+XCWB5 bot5 0 cparasitic c=16f
+XCWB4 bot4 0 cparasitic c=8f
+XCWB3 bot3 0 cparasitic c=5f
+XCWB2 bot2 0 cparasitic c=3f
+XCWB1 bot1 0 cparasitic c=2f
+XCWB0 bot0 0 cparasitic c=2f
+XCWD0 botd0 0 cparasitic c=2f
+XCWD1 botd1 0 cparasitic c=2f
+XCWENABLE dac_enable 0 cparasitic c=10f
 XCWTOP top 0 cparasitic c=15f
 XCWREPLICA replica 0 cparasitic c=15f
 XCWVCM vcm 0 cparasitic c=20f
@@ -80,9 +120,7 @@ XCWVREF vref 0 cparasitic c=40f
 
 .csparam supply = {vdd}
 .save v(top) v(replica) v(divided0) v(bot7) v(vref) v(xsampler.sample_p) v(dac_enable) v(xdac.enable_b)
-.save @n.xdac.xdbit7p1.nsg13_lv_pmos[ids] @n.xdac.xdbit6p1.nsg13_lv_pmos[ids] @n.xdac.xdbit5p1.nsg13_lv_pmos[ids] @n.xdac.xdbit4p1.nsg13_lv_pmos[ids] @n.xdac.xdbit3p1.nsg13_lv_pmos[ids] @n.xdac.xdbit2p1.nsg13_lv_pmos[ids] @n.xdac.xdbit1p1.nsg13_lv_pmos[ids] @n.xdac.xdbit0p1.nsg13_lv_pmos[ids] @n.xdac.xddummy0p1.nsg13_lv_pmos[ids] @n.xdac.xddummy1p1.nsg13_lv_pmos[ids]
-.save @n.xdac.xdbit7n1.nsg13_lv_nmos[ids] @n.xdac.xdbit6n1.nsg13_lv_nmos[ids] @n.xdac.xdbit5n1.nsg13_lv_nmos[ids] @n.xdac.xdbit4n1.nsg13_lv_nmos[ids] @n.xdac.xdbit3n1.nsg13_lv_nmos[ids] @n.xdac.xdbit2n1.nsg13_lv_nmos[ids] @n.xdac.xdbit1n1.nsg13_lv_nmos[ids] @n.xdac.xdbit0n1.nsg13_lv_nmos[ids] @n.xdac.xddummy0n1.nsg13_lv_nmos[ids] @n.xdac.xddummy1n1.nsg13_lv_nmos[ids]
-
+.save i(vsense_vref) i(vsense_vss) i(vsense_off_vref) i(vsense_off_vss)
 .control
 tran 20p 530n
 
@@ -143,29 +181,12 @@ let interlock_ns = 1e9 * (gates_open - drivers_off)
 echo "interlock_ns = $&interlock_ns"
 
 * driver current once the sampling gates open
-* Channel currents of the stack transistors on vref and vss, from the moment
-* the sampling gates start to open, so the drivers' own turn-off charge and
-* the plate charging seen by the supplies are left out.
-let vref_current = abs(@n.xdac.xdbit7p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xdbit6p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xdbit5p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xdbit4p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xdbit3p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xdbit2p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xdbit1p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xdbit0p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xddummy0p1.nsg13_lv_pmos[ids])
-let vref_current = vref_current + abs(@n.xdac.xddummy1p1.nsg13_lv_pmos[ids])
-let vss_current = abs(@n.xdac.xdbit7n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xdbit6n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xdbit5n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xdbit4n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xdbit3n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xdbit2n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xdbit1n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xdbit0n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xddummy0n1.nsg13_lv_nmos[ids])
-let vss_current = vss_current + abs(@n.xdac.xddummy1n1.nsg13_lv_nmos[ids])
+* From the moment the sampling gates start to open, so the drivers' own
+* turn-off charge is left out. The plates' charging is left out by the DAC
+* held off, so what stays is the current that the drivers pass beyond their
+* off state.
+let vref_current = abs(i(vsense_vref) - i(vsense_off_vref))
+let vss_current = abs(i(vsense_vss) - i(vsense_off_vss))
 let window_end = gates_open + 20n
 meas tran vref_peak max vref_current from=$&gates_open to=$&window_end
 meas tran vss_peak max vss_current from=$&gates_open to=$&window_end

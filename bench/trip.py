@@ -75,6 +75,8 @@ def main():
     for (index, code), error in found.items():
         print(f"channel {index} code {code}: model {model[(index, code)]:.6f} V,"
               f" transistors {transistor[(index, code)]:.6f} V, {error:+.4f} LSB")
+    for index in range(4):
+        print(f"error{index}_lsb = {trip.worst({key: value for key, value in found.items() if key[0] == index}):.6g}")
     print(f"offset_mv = {-parameters['offset'] * 1e3:.6g}")
     print(f"error_lsb = {trip.worst(found):.6g}")
     return 0

@@ -7,8 +7,6 @@ XME1N enable_b dac_drive vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ PMOS enables, 
 XME1P enable_b dac_drive vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XME2N enable enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ NMOS enables, about 25 fF, kept strong to let go well before the sampling gates
 XME2P enable enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XCWE enable vss cparasitic c=20f
-XCWEB enable_b vss cparasitic c=20f
 
 * bit complements
 * The tri-state inverter inverts, so it takes the complement of each bit and
@@ -357,18 +355,5 @@ XC0_1 top bot0 cap_cmim w=2.28u l=2.28u
 * dummy unit in two halves
 XCD0 top botd0 cap_cmim w=2.28u l=1.14u
 XCD1 top botd1 cap_cmim w=2.28u l=1.14u
-
-* wire loads
-XCWB7 bot7 vss cparasitic c=60f
-XCWB6 bot6 vss cparasitic c=30f
-XCWB5 bot5 vss cparasitic c=16f
-XCWB4 bot4 vss cparasitic c=8f
-XCWB3 bot3 vss cparasitic c=5f
-XCWB2 bot2 vss cparasitic c=3f
-XCWB1 bot1 vss cparasitic c=2f
-XCWB0 bot0 vss cparasitic c=2f
-XCWD0 botd0 vss cparasitic c=2f
-XCWD1 botd1 vss cparasitic c=2f
-XCWT top vss cparasitic c=40f
 
 .ends dac

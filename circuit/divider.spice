@@ -25,7 +25,6 @@ XR0_17 string0_3 string0_2 vss rppd w=2u l=34.55u b=0
 XR0_18 string0_2 string0_1 vss rppd w=2u l=34.55u b=0
 XR0_19 string0_1 out0 vss rppd w=2u l=34.55u b=0
 XR0_20 out0 vss vss rppd w=2u l=34.55u b=0
-XCW0 out0 vss cparasitic c=10f
 
 * rail1, 1:13
 XR1_1 rail1 string1_11 vss rppd w=2u l=34.55u b=0
@@ -41,7 +40,6 @@ XR1_10 string1_3 string1_2 vss rppd w=2u l=34.55u b=0
 XR1_11 string1_2 string1_1 vss rppd w=2u l=34.55u b=0
 XR1_12 string1_1 out1 vss rppd w=2u l=34.55u b=0
 XR1_13 out1 vss vss rppd w=2u l=34.55u b=0
-XCW1 out1 vss cparasitic c=10f
 
 * rail2, 1:7
 XR2_1 rail2 string2_5 vss rppd w=2u l=34.55u b=0
@@ -51,7 +49,6 @@ XR2_4 string2_3 string2_2 vss rppd w=2u l=34.55u b=0
 XR2_5 string2_2 string2_1 vss rppd w=2u l=34.55u b=0
 XR2_6 string2_1 out2 vss rppd w=2u l=34.55u b=0
 XR2_7 out2 vss vss rppd w=2u l=34.55u b=0
-XCW2 out2 vss cparasitic c=10f
 
 * rail3, 1:5
 XR3_1 rail3 string3_3 vss rppd w=2u l=34.55u b=0
@@ -59,6 +56,5 @@ XR3_2 string3_3 string3_2 vss rppd w=2u l=34.55u b=0
 XR3_3 string3_2 string3_1 vss rppd w=2u l=34.55u b=0
 XR3_4 string3_1 out3 vss rppd w=2u l=34.55u b=0
 XR3_5 out3 vss vss rppd w=2u l=34.55u b=0
-XCW3 out3 vss cparasitic c=10f
 
 .ends divider

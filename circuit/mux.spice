@@ -17,7 +17,6 @@ XMA0P in0 select0_b middle0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMB0N middle0 sel0 vin vss sg13_lv_nmos w=6u l=0.13u ng=3 $ off leak sets the pull of three off inputs, 1.2 kOhm at ss
 XMB0P middle0 select0_b vin vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum width, leaks into vin when off
 XMC0 middle0 sel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off-path clamp, leak of the outer gate
-XCW0 middle0 vss cparasitic c=5f
 
 * input 1
 XMI1N select1_b sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -27,7 +26,6 @@ XMA1P in1 select1_b middle1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMB1N middle1 sel1 vin vss sg13_lv_nmos w=6u l=0.13u ng=3 $ off leak sets the pull of three off inputs, 1.2 kOhm at ss
 XMB1P middle1 select1_b vin vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum width, leaks into vin when off
 XMC1 middle1 sel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off-path clamp, leak of the outer gate
-XCW1 middle1 vss cparasitic c=5f
 
 * input 2
 XMI2N select2_b sel2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -37,7 +35,6 @@ XMA2P in2 select2_b middle2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMB2N middle2 sel2 vin vss sg13_lv_nmos w=6u l=0.13u ng=3 $ off leak sets the pull of three off inputs, 1.2 kOhm at ss
 XMB2P middle2 select2_b vin vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum width, leaks into vin when off
 XMC2 middle2 sel2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off-path clamp, leak of the outer gate
-XCW2 middle2 vss cparasitic c=5f
 
 * input 3
 XMI3N select3_b sel3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -47,9 +44,5 @@ XMA3P in3 select3_b middle3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMB3N middle3 sel3 vin vss sg13_lv_nmos w=6u l=0.13u ng=3 $ off leak sets the pull of three off inputs, 1.2 kOhm at ss
 XMB3P middle3 select3_b vin vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum width, leaks into vin when off
 XMC3 middle3 sel3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off-path clamp, leak of the outer gate
-XCW3 middle3 vss cparasitic c=5f
-
-* vin bus to the sampler
-XCWV vin vss cparasitic c=40f
 
 .ends mux

@@ -16,15 +16,12 @@ XMG1N sample_n1 track_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ strong pull-dow
 XMG2N sample_n1 dac_enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ four times the pull-up's width for a low threshold
 XMG1P nor_stack track_b vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 $ weak and long, threshold 0.32 to 0.48 V over the corners
 XMG2P sample_n1 dac_enable nor_stack vdd sg13_lv_pmos w=0.5u l=1u ng=1 $ weak and long, threshold 0.32 to 0.48 V over the corners
-XCWE dac_enable vss cparasitic c=10f $ route from the DAC
 
 * gate drivers
 XMS1N sample_p sample_n1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ PMOS gates, about 50 fF
 XMS1P sample_p sample_n1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMS2N sample sample_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ NMOS gates, about 0.1 pF
 XMS2P sample sample_p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-XCWS sample vss cparasitic c=30f
-XCWP sample_p vss cparasitic c=30f
 
 * sampling gates
 * 0.15 um of each device per unit capacitor, the low bits and half units at
@@ -70,6 +67,4 @@ XMRT top reset_top vcm vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 0.8 kOhm at ss with t
 * balanced between 1.84 and 1.86 um at every corner.
 XMRR replica reset_top vcm vss sg13_lv_nmos w=1.86u l=0.5u ng=1 $ measured balance, 2.6 mV/um of pedestal at the fast corner
 XCR replica vss cap_cmim w=25.8u l=25.8u $ 1.00 pF
-XCWR replica vss cparasitic c=10f
-
 .ends sampler

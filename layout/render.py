@@ -1,4 +1,4 @@
-"""Renders the comparator's layout to doc/comparator_layout.png for the datasheet."""
+"""Renders a block's layout to a PNG for the datasheet."""
 import os
 import sys
 

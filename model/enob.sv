@@ -65,7 +65,8 @@ module enob;
     real moment;
     moment = ($realtime + 50.0) * 1.0e-9;
     for (int index = 0; index < 4; index++)
-      rail[index] = (MIDDLE + AMPLITUDE * $sin(2.0 * PI * frequency * moment)) / loop.channel.ratio[index];
+      rail[index] = (MIDDLE + AMPLITUDE * $sin(2.0 * PI * frequency * moment) - loop.channel.input_offset[index])
+                    / loop.channel.ratio[index];
   end
 
   always @(negedge loop.reset_top) begin

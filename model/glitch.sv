@@ -72,8 +72,8 @@ module glitch;
     lsb    = loop.channel.vref / 256.0;
     moment = $realtime + 50.0;
     for (int index = 0; index < 4; index++)
-      rail[index] = ((THRESHOLD - 2.0) + 4.0 * $sin(2.0 * PI * (moment / PERIOD + phase[index])))
-                    * lsb / loop.channel.ratio[index];
+      rail[index] = (((THRESHOLD - 2.0) + 4.0 * $sin(2.0 * PI * (moment / PERIOD + phase[index]))) * lsb
+                     - loop.channel.input_offset[index]) / loop.channel.ratio[index];
   end
 
   always @(posedge clk) begin

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // Real-number model of the analog channel, driven by the same controls as the
-// transistors. The selected rail is divided by its ratio and tracked on the
-// bottom plates; the top plate's charge is fixed when reset_top falls, and kT/C
+// transistors. The selected rail is divided by its ratio, shifted by the
+// front end's input offset, and tracked on the bottom plates; the top plate's charge is fixed when reset_top falls, and kT/C
 // noise is drawn then. With the drivers on, the top plate moves by charge
 // sharing, and each rise of latch_clk compares replica against top with the
 // comparator's offset and noise. The numbers come from one parameter set, a
@@ -23,10 +23,11 @@ module monitor_channel (
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int COUNT = 22;
+  localparam int COUNT = 26;
 
   // Parameter set
   real ratio[4];
+  real input_offset[4];
   real capacitance[8];
   real dummy0;
   real dummy1;
@@ -77,6 +78,10 @@ module monitor_channel (
       19: return "noise";
       20: return "temperature";
       21: return "delay";
+      22: return "input_offset0";
+      23: return "input_offset1";
+      24: return "input_offset2";
+      25: return "input_offset3";
       default: return $sformatf("capacitance%0d", position - 4);
     endcase
   endfunction
@@ -129,6 +134,7 @@ module monitor_channel (
       if (!seen[position]) $fatal(1, "model: %s lacks %s", path, parameter_name(position));
 
     foreach (ratio[channel_index]) ratio[channel_index] = values[channel_index];
+    foreach (input_offset[channel_index]) input_offset[channel_index] = values[22 + channel_index];
     foreach (capacitance[bit_index]) capacitance[bit_index] = values[4 + bit_index];
     dummy0              = values[12];
     dummy1              = values[13];
@@ -158,13 +164,15 @@ module monitor_channel (
     decision      = 1'b0;
   end
 
-  // Mux and divider, holding while nothing is selected
+  // Mux and divider, holding while nothing is selected. The offset is the
+  // leakage into the tracked input through the divider at hot corners, which
+  // falls as the input rises, so each channel is affine, not proportional.
   always @* begin
     case (sel)
-      4'b0001: vin = rail0 * ratio[0];
-      4'b0010: vin = rail1 * ratio[1];
-      4'b0100: vin = rail2 * ratio[2];
-      4'b1000: vin = rail3 * ratio[3];
+      4'b0001: vin = rail0 * ratio[0] + input_offset[0];
+      4'b0010: vin = rail1 * ratio[1] + input_offset[1];
+      4'b0100: vin = rail2 * ratio[2] + input_offset[2];
+      4'b1000: vin = rail3 * ratio[3] + input_offset[3];
       default: vin = vin;
     endcase
   end

@@ -53,7 +53,7 @@ module transfer;
   // Next point onto a channel's rail
   task automatic load(input int k);
     applied[k] = point(next_point);
-    rail[k]    = applied[k] / loop.channel.ratio[k];
+    rail[k]    = (applied[k] - loop.channel.input_offset[k]) / loop.channel.ratio[k];
     next_point++;
   endtask
 

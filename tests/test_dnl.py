@@ -164,7 +164,7 @@ class Parameters(Scratch):
         self.assertEqual(float(found["capacitance7"]), 1e-15)
         self.assertEqual(float(found["dummy1"]), 10e-15)
         self.assertEqual(float(found["vref"]), 0.9)
-        self.assertEqual(len(found), 22)
+        self.assertEqual(len(found), 26)
 
     def test_template_lacking_a_line(self):
         with self.assertRaises(bench.BenchError):

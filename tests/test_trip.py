@@ -61,6 +61,14 @@ class ModelTrip(unittest.TestCase):
         for index in range(4):
             self.assertAlmostEqual(found[(index, 64)], (64 * LSB - 1e-3 / gain) / RATIOS[index], delta=1e-6)
 
+    def test_input_offset_moves_the_trip_down(self):
+        # 2 LSB of offset at the tracked input on channel 1 only, -2 LSB on channel 2
+        found = trip.model_trips(self.program, edited({"input_offset1": str(2 * LSB), "input_offset2": str(-2 * LSB)}),
+                                 (64, 64, 64, 64))
+        self.assertAlmostEqual(found[(0, 64)], 64 * LSB / RATIOS[0], delta=1e-6)
+        self.assertAlmostEqual(found[(1, 64)], 62 * LSB / RATIOS[1], delta=1e-6)
+        self.assertAlmostEqual(found[(2, 64)], 66 * LSB / RATIOS[2], delta=1e-6)
+
     def test_parameter_file_lacking_a_line_fails(self):
         with self.assertRaises(trip.TripError):
             trip.model_trips(self.program, edited({}, drop=("dummy1",)), (1, 1, 1, 1))
