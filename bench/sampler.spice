@@ -42,6 +42,7 @@ Vbit2 bit2_logic 0 pwl(0 0 400n 0 400.2n {vdd})
 Vbit1 bit1_logic 0 dc 0
 Vbit0 bit0_logic 0 pwl(0 0 400n 0 400.2n {vdd})
 Vtrim trim_logic 0 dc 0
+Vdrive_early drive_early_logic 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 400n 0 400.2n {vdd} 490n {vdd} 490.2n 0)
 
 * control buffers
 * The logic shares the IP's supply, so the controls swing to vdd at each corner.
@@ -61,36 +62,54 @@ Xbuf_bit2 bit2 bit2_logic vdd 0 sg13g2_buf_1
 Xbuf_bit1 bit1 bit1_logic vdd 0 sg13g2_buf_1
 Xbuf_bit0 bit0 bit0_logic vdd 0 sg13g2_buf_1
 Xbuf_trim trim_half trim_logic vdd 0 sg13g2_buf_1
+Xbuf_drive_early drive_early drive_early_logic vdd 0 sg13g2_buf_1
 
 * front end, comparator as the gate load with its latch in reset
 Xdivider rail0 rail1 rail2 rail3 divided0 divided1 divided2 divided3 0 divider
 Xmux divided0 divided1 divided2 divided3 vin sel0 sel1 sel2 sel3 vdd 0 mux
 Xsampler vin bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top replica vcm track reset_top dac_enable vdd 0 sampler
 Xdac bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 top bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half
-+ dac_drive dac_enable dac_vref vdd dac_vss dac
++ dac_drive dac_enable_out dac_vref dac_vdd dac_vss dac
 
 * DAC supply currents
-* A second DAC, its drivers held off, has its plates and top plate made to
-* follow the first's. Its vref and vss currents are then those of the plates'
-* own charging, through junctions and wiring, which the first DAC's currents
-* less these leave out.
+* A second DAC, whose plates and top plate follow the first's, lets its
+* drivers go 10 ns before the first's let go at 500 ns. Its vref, vdd and vss
+* currents then hold the plates' own charging through junctions and wiring,
+* and that of stack nodes just let go, which the first DAC's currents less
+* these leave out. The current that the sampler's interlock NOR kicks into
+* the first DAC's enable net is sensed too. The ohm behind each follower
+* keeps ngspice from iterating three times as often.
 Vsense_vref vref dac_vref dc 0
+Vsense_vdd vdd dac_vdd dc 0
 Vsense_vss dac_vss 0 dc 0
-Xdac_off off_bot7 off_bot6 off_bot5 off_bot4 off_bot3 off_bot2 off_bot1 off_bot0 off_botd0 off_botd1 off_top
-+ bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half 0 off_enable off_vref vdd off_vss dac
-Vsense_off_vref vref off_vref dc 0
-Vsense_off_vss off_vss 0 dc 0
-Efollow_bot7 off_bot7 0 bot7 0 1
-Efollow_bot6 off_bot6 0 bot6 0 1
-Efollow_bot5 off_bot5 0 bot5 0 1
-Efollow_bot4 off_bot4 0 bot4 0 1
-Efollow_bot3 off_bot3 0 bot3 0 1
-Efollow_bot2 off_bot2 0 bot2 0 1
-Efollow_bot1 off_bot1 0 bot1 0 1
-Efollow_bot0 off_bot0 0 bot0 0 1
-Efollow_botd0 off_botd0 0 botd0 0 1
-Efollow_botd1 off_botd1 0 botd1 0 1
-Efollow_top off_top 0 top 0 1
+Vsense_enable dac_enable_out dac_enable dc 0
+Xdac_early early_bot7 early_bot6 early_bot5 early_bot4 early_bot3 early_bot2 early_bot1 early_bot0 early_botd0 early_botd1 early_top
++ bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half drive_early early_enable early_vref early_vdd early_vss dac
+Vsense_early_vref vref early_vref dc 0
+Vsense_early_vdd vdd early_vdd dc 0
+Vsense_early_vss early_vss 0 dc 0
+Efollow_bot7 follow_bot7 0 bot7 0 1
+Rfollow_bot7 follow_bot7 early_bot7 1
+Efollow_bot6 follow_bot6 0 bot6 0 1
+Rfollow_bot6 follow_bot6 early_bot6 1
+Efollow_bot5 follow_bot5 0 bot5 0 1
+Rfollow_bot5 follow_bot5 early_bot5 1
+Efollow_bot4 follow_bot4 0 bot4 0 1
+Rfollow_bot4 follow_bot4 early_bot4 1
+Efollow_bot3 follow_bot3 0 bot3 0 1
+Rfollow_bot3 follow_bot3 early_bot3 1
+Efollow_bot2 follow_bot2 0 bot2 0 1
+Rfollow_bot2 follow_bot2 early_bot2 1
+Efollow_bot1 follow_bot1 0 bot1 0 1
+Rfollow_bot1 follow_bot1 early_bot1 1
+Efollow_bot0 follow_bot0 0 bot0 0 1
+Rfollow_bot0 follow_bot0 early_bot0 1
+Efollow_botd0 follow_botd0 0 botd0 0 1
+Rfollow_botd0 follow_botd0 early_botd0 1
+Efollow_botd1 follow_botd1 0 botd1 0 1
+Rfollow_botd1 follow_botd1 early_botd1 1
+Efollow_top follow_top 0 top 0 1
+Rfollow_top follow_top early_top 1
 
 Vclk clk_source 0 dc 0
 Rclk clk_source latch_clk 100
@@ -120,7 +139,7 @@ XCWVREF vref 0 cparasitic c=40f
 
 .csparam supply = {vdd}
 .save v(top) v(replica) v(divided0) v(bot7) v(vref) v(xsampler.sample_p) v(dac_enable) v(xdac.enable_b)
-.save i(vsense_vref) i(vsense_vss) i(vsense_off_vref) i(vsense_off_vss)
+.save i(vsense_vref) i(vsense_vdd) i(vsense_vss) i(vsense_enable) i(vsense_early_vref) i(vsense_early_vdd) i(vsense_early_vss)
 .control
 tran 20p 530n
 
@@ -182,11 +201,14 @@ echo "interlock_ns = $&interlock_ns"
 
 * driver current once the sampling gates open
 * From the moment the sampling gates start to open, so the drivers' own
-* turn-off charge is left out. The plates' charging is left out by the DAC
-* held off, so what stays is the current that the drivers pass beyond their
-* off state.
-let vref_current = abs(i(vsense_vref) - i(vsense_off_vref))
-let vss_current = abs(i(vsense_vss) - i(vsense_off_vss))
+* turn-off charge is left out. Less the second DAC's currents and the enable
+* net's, what stays is the current that the plate drivers pass because they
+* let go late. With the interlock working, about 0.2 uA of the NOR's kick
+* stays for a fraction of a nanosecond, since part of it leaves the DAC
+* through its stack nodes and plates; drivers let go 1.4 ns late gave
+* 0.56 mA.
+let vref_current = abs(i(vsense_vref) - i(vsense_early_vref))
+let vss_current = abs(i(vsense_vss) - i(vsense_early_vss) - i(vsense_vdd) + i(vsense_early_vdd) + i(vsense_enable))
 let window_end = gates_open + 20n
 meas tran vref_peak max vref_current from=$&gates_open to=$&window_end
 meas tran vss_peak max vss_current from=$&gates_open to=$&window_end

@@ -158,3 +158,32 @@ String cases in Icarus
 
 The model first read its parameter file with a case statement on the parameter's name. Icarus 13
 compiles it and then stops at run time on a width mismatch, so the names are matched in a loop.
+
+Wire resistance in the first attenuator layout
+----------------------------------------------
+
+The first drawn attenuators stacked their rows and returned every tap through a 0.6 um metal4
+strap with single via cuts. That passed DRC, LVS and ``divider_thevenin`` on the capacitance-only
+extraction, but a diagnostic run with Magic's resistance extraction showed ratio errors of 0.70 to
+0.88 % (0.79 to 1.00 LSB at tt), and each string's error moved with the other rails. The cuts were
+about 9 Ohm each and the strap was shared by all four taps. The rows now stand side by side on a
+common vss bus of metal3, metal4 and metal5, with via arrays throughout, which leaves at most
+0.05 LSB from the wiring in the same diagnostic run. The signed-off extraction is capacitance only
+and cannot show this, so the diagnostic is not part of CI.
+
+Top-plate fringe on the DAC's bottom-plate tracks
+-------------------------------------------------
+
+The DAC's first bottom-plate tracks ran on metal4 and crossed the 0.24 um gaps between the rows of
+top plates, where each crossing picked up about 5 aF of the top plate's fringe. Bits 5 and 4 gained
+0.3 to 0.4 fF, the bit 6 step ran short, and the DNL from layout was 0.125 LSB. The tracks now run
+on metal3 with a vss metal4 strip under every row gap, and the DNL from layout is 0.059 LSB at tt.
+
+Floating plates in the first DAC layout
+---------------------------------------
+
+A 0.42 um TopVia1 box drawn in Magic makes no cut, because Magic keeps cuts 0.1 um inside the box,
+so the dummies' top plates floated. They now have 1.46 um boxes of four cuts each. With the
+generator's default 0.2 um surround, the half unit's Vmim cut did not fit either, so its top plate
+floated and MIM.h failed. The half units are generated with ``cap_surround 0 ccov 82``, which fits
+one Vmim with 0.36 um of enclosure.

@@ -1,41 +1,8 @@
 # Comparator layout from the kit's Magic generators, wired at stated places in um.
 # Magic runs it with the kit's rc file and writes the GDS that LAYOUT_GDS names.
 
-load comparator -force
-box values 0 0 0 0
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# A via of the given size centred on (x, y). The metals below and above reach
-# 0.05 um past it along a vertical wire, or along a horizontal one with "h",
-# and 0.005 um across; "-" leaves that metal as it is.
-proc via {n x y {w 0.2} {h 0.2} {below v} {above v}} {
-    foreach metal [list m$n m[expr {$n + 1}]] along [list $below $above] {
-        if {$along eq "-"} continue
-        set mx [expr {$along eq "h" ? 0.05 : 0.005}]
-        set my [expr {$along eq "h" ? 0.005 : 0.05}]
-        rect $metal [expr {$x - $w / 2.0 - $mx}] [expr {$y - $h / 2.0 - $my}] \
-            [expr {$x + $w / 2.0 + $mx}] [expr {$y + $h / 2.0 + $my}]
-    }
-    rect via$n [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# Place a generated device with its own origin at (x, y).
-proc device {x y generator args} {
-    set cell [magic::gencell_makecell sg13g2::$generator {*}$args]
-    load comparator
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
-proc label_port {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
+set cell comparator
+source [file join [file dirname [info script]] draw.tcl]
 
 # Preamplifier input quad
 # Two rows of fourteen 8 um fingers hold XM1 (A) and XM2 (B) as ABBA over

@@ -11,7 +11,7 @@ layout: $(LAYOUT_GDS)
 # Magic waits on stdin after an error, so it reads /dev/null, and a missing
 # GDS fails the rule. Each cell has a work folder of its own, so the scripts
 # can run side by side.
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/extblock.py
 	mkdir -p build/layout/$*
 	rm -f build/layout/$*_magic.gds
 	cd build/layout/$* && LAYOUT_GDS=../$*_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1

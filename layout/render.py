@@ -23,6 +23,8 @@ view.show_layout(layout, False)
 view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 view.max_hier()
 view.zoom_fit()
-# 20 px a um keeps each finger apart and the file small
+# 20 px a um keeps each finger apart, and a large cell is drawn smaller to
+# keep the file small
 box = top.dbbox()
-view.save_image(target, int(box.width() * 20), int(box.height() * 20))
+scale = min(20, 1200 / max(box.width(), box.height()))
+view.save_image(target, int(box.width() * scale), int(box.height() * scale))
