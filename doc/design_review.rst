@@ -301,3 +301,61 @@ through the simulated gain. At tt, slow and fast the estimate is 215, 169 and 28
 the preamp gives 155, 118 and 214 uV, kT/C 95, 81 and 114 uV, and the assumed latch share 115, 90
 and 154 uV. The deck checks that the kit's rppd makes its thermal noise in ``.noise`` before it
 prints a figure.
+
+Review of the drawn blocks and the model
+----------------------------------------
+
+The plan for drawing the other four blocks, and the landing that drew the comparator and added the
+model, were reviewed again. These findings changed the design. Each row names the run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B4
+     - major
+     - Once the DAC's layout key is in the monitor's configuration, a bench that lists the DAC
+       simulates its extraction, so ``tests/faults/dac_missing_unit.patch`` would move no figure of
+       the ``dnl`` bench. The specification's DNL row also names the schematic's weights.
+     - The ``dnl`` bench reads ``circuit/dac.spice`` with signoff's models and mismatch seed, whatever
+       the configuration simulates elsewhere. The drawn DAC's own DNL is the row ``dac_dnl`` of
+       ``signoff/dac.toml``.
+     - faults check of ``signoff/monitor.toml`` in CI, row ``dnl``
+   * - B7
+     - minor
+     - Two half units with their Metal5 plates and enclosure need 4.89 um, and one unit's slot is
+       3.48 um.
+     - The half units sit in the dummy ring's west and east columns, beside core rows 7 and 8. The
+       east one sits next to the top plate's bus and is 0.2 fF heavier, which makes the trim step
+       about 0.024 LSB larger.
+     - row ``dac_dnl`` (extracted)
+   * - M1
+     - minor
+     - At the fast corner the model's trip point drifted from the transistors' with the code, to
+       0.09 LSB at the top of the windows (``signoff sim signoff/monitor.toml trip --corner fast``
+       on commit a727abf with the wire loads already moved into the channel: -0.089 LSB at code
+       110 on channel 0, +0.002 at code 30).
+     - The drift is leakage, not the rppd. In a hand run of the attenuators loaded by the mux's
+       schematic, at tt and slow, the ratio moves by less than 0.002 LSB across the window, so the
+       resistor's voltage and temperature dependence does not show. At 125 C the gate tunnelling of the mux's on path and of the sampling gates, and the
+       off paths, push current into the tracked input, and that current falls as the input rises.
+       The front end is therefore affine, and a ratio measured at the nominal rail cannot follow it.
+       ``bench/tracking.spice`` holds the whole channel in its tracking state at codes 30 and 112,
+       and the model takes each channel's ratio and input offset from it. The same run at commit
+       882d006 gave -0.037 to -0.045 LSB at all eight codes, with no drift. What is left is the
+       constant share of the pedestal and kickback, which the model does not carry.
+     - row ``model_trip``, with each channel's worst printed
+   * - M3
+     - minor
+     - The whole channel ran under mismatch only at typical, and a run of the same 8 samples at slow
+       and fast was recorded nowhere.
+     - ``make mismatch`` runs the 8 fixed-seed samples of the fast bench at the slow and fast
+       corners once, outside CI, and writes ``doc/mismatch.rst`` with its command, commit and
+       status, failures included.
+     - ``doc/mismatch.rst``
