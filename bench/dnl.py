@@ -1,4 +1,4 @@
-"""DNL of the channel model with the DAC capacitances of this sample's schematic."""
+"""DNL of the channel model with the DAC capacitances of this mismatch sample."""
 
 import os
 import sys
@@ -10,10 +10,6 @@ from measure import model
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "model" / "typical.parameters"
-# The specification's DNL row takes its weights from the schematic under
-# mismatch, so the DAC's own schematic is read here even where the
-# configuration simulates the drawn DAC. Its layout has the dac_dnl row.
-SCHEMATIC = ROOT / "circuit" / "dac.spice"
 # 0.01 LSB a step over the full scale
 POINTS = 256 * 100 + 1
 
@@ -67,11 +63,12 @@ def main():
     try:
         directory = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         print(f"dnl: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        capacitances = dac_capacitance.measure(header, SCHEMATIC, directory)
+        capacitances = dac_capacitance.measure(header, netlist, directory)
         parameter_path = parameters(TYPICAL, capacitances, directory / "dac.parameters")
         figures, _ = dnl.judge(dnl.read(transfer(parameter_path, directory)))
     except (dac_capacitance.CapacitanceError, BenchError, dnl.TransferError, OSError) as error:

@@ -12,7 +12,7 @@ path makes full 8-step conversions.
 The analog path is hand-written SPICE with sg13_lv MOS, rppd and cap_cmim: attenuators, a 4:1
 transmission-gate mux, bottom-plate sampling gates with a top-plate reset and a replica, a binary
 cap_cmim DAC of 2.09 pF with tri-state plate drivers, a resistor-loaded preamplifier and a StrongARM
-latch with an SR latch. The comparator (preamplifier and latch) is drawn. The sequencer is
+latch with an SR latch. Every block is drawn and extracted. The sequencer is
 synthesisable SystemVerilog.
 
 Pins
@@ -418,11 +418,82 @@ The attenuators draw their power from the rails, apart from it.
 Layout
 ------
 
-The comparator is drawn in Magic from the kit's generators, 75.7 um by 39.0 um (2952 um^2), with
-an input pair in a cross-quad and the rppd loads interdigitated. It passes DRC and LVS, and its
-extracted netlist stands in the channel's benches.
+Every leaf block is drawn in Magic from the kit's generators by a script of its own in
+``layout/``, with wires at stated places and every port labelled on metal. Each passes DRC and LVS
+in its own configuration, and its extraction (capacitance only) stands in every whole-channel
+bench. The routes between the blocks stay estimated in ``circuit/channel.spice``, because the
+channel itself is not assembled yet. The sizes, areas and rows below come from the clean-clone run
+named under "Specification and results", on the extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 10 38 22
+
+   * - Block
+     - Size (um)
+     - Area (um^2)
+     - Matching
+     - Its own row
+   * - comparator
+     - 75.7 x 39.0
+     - 2952
+     - input pair as a cross-quad, ABBA over BAAB with end dummies; rppd loads interdigitated in
+       four segments each
+     - comparator_offset_sigma and comparator_decision
+   * - DAC
+     - 74.6 x 86.5
+     - 6446
+     - 16 by 16 units in a ring of dummies, each bit point-symmetric about the centre, bit 7 a
+       checkerboard, the spare slot a dummy, the half units in the ring beside the core
+     - dac_dnl
+   * - sampler
+     - 68.4 x 27.6
+     - 1888
+     - reset and replica switches in one row and one orientation between two dummies, the
+       replica capacitor beside them, each sampling gate beside its bit's route
+     - reset_pedestal
+   * - mux
+     - 40.0 x 9.3
+     - 372
+     - four identical paths in a row, each clamp beside its middle node
+     - off_path_error
+   * - attenuators
+     - 144.4 x 46.5
+     - 6716
+     - each string in one row, its tap unit at the centre and a dummy at each end
+     - divider_thevenin
+
+The DAC's 256 unit slots sit at a 3.72 um pitch. Each core row's top plates are joined by a
+TopMetal1 strap to a bus that runs down the east side, between the core and the ring, and leaves at
+the north edge. Each column carries one metal3 track per bit that it holds, under the plates, to
+that bit's metal2 bus, and a vss metal4 strip lies under every gap between rows, so no bottom-plate
+track sees the top plate's fringe. The plate drivers form one row along the south edge, a slice a
+plate with its complement inverter and its stack. The layout alone leaves a DNL of 0.059, 0.054 and
+0.065 LSB at tt, slow and fast, all at code 63, against 0.0003 LSB for the same bench on the
+schematic. Wiring adds about 0.33 fF to each 8.16 fF unit, and the units at the array's edges and
+beside the top plate's bus carry a little more.
+
+The sampler's gates run in bit order along the edge that faces the DAC, each with its PMOS over its
+NMOS and its bit's metal4 route beside it. reset_top leaves the reset row on metal3 towards the west
+edge, away from the top plate's riser, because a first route beside it coupled four times more of
+the switches' edge into top than into the replica.
+
+The attenuators' four rows stand side by side, string 0 at the west, over one vss bus of metal3,
+metal4 and metal5. The order along each row is a dummy, the upper units, the tap, the upper units
+and a dummy: D U1..U9 T U10..U19 D for the 1:20 string, and alike for the others. The 1:20 string
+has an even number of upper units, so its tap sits half a pitch (1.24 um) from the string's
+centroid, and a gradient along that row moves its ratio at first order over those 1.24 um. Outputs
+leave on the north edge towards the mux, and the rails enter from the south.
 
 .. image:: comparator_layout.png
+
+.. image:: dac_layout.png
+
+.. image:: sampler_layout.png
+
+.. image:: mux_layout.png
+
+.. image:: divider_layout.png
 
 Curves
 ------
@@ -448,15 +519,19 @@ The model
 ---------
 
 ``model/monitor_channel.sv`` is a real-number model of the channel. The selected rail is divided by
-its ratio and tracked. When the top-plate reset opens, the sampled input is held and kT/C noise of
-the top plate and of the replica is drawn from a seeded generator. With the drivers on, the top
-plate moves by charge sharing, gain x (VDAC - vin), where VDAC is vref times the set bits' share of
-the array (the dummy halves included) and the gain is the array over the array plus the top
-plate's parasitic. At each rise of the latch clock the comparator decides on replica minus top plus
-its offset and noise. It runs under ``rtl/monitor_ctrl.sv`` exactly as the transistors do.
+its ratio, shifted by its channel's input offset, and tracked. The offset is the leakage that the
+mux and the sampling gates push into the tracked input through the attenuator when hot, and it falls
+as the input rises, so each channel's front end is affine rather than proportional. When the top-
+plate reset opens, the sampled input is held and kT/C noise of the top plate and of the replica is
+drawn from a seeded generator. With the drivers on, the top plate moves by charge sharing, gain x
+(VDAC - vin), where VDAC is vref times the set bits' share of the array (the dummy halves included)
+and the gain is the array over the array plus the top plate's parasitic. At each rise of the latch
+clock the comparator decides on replica minus top plus its offset and noise. It runs under
+``rtl/monitor_ctrl.sv`` exactly as the transistors do.
 
 Its parameters come as one set, a file of name and value lines. Each model bench measures the set at
-its corner from block runs (divider ratios, DAC capacitances by an AC run, the in-channel gain, the
+its corner from block runs (each channel's ratio and input offset from the whole channel held in
+its tracking state at codes 30 and 112, DAC capacitances by an AC run, the in-channel gain, the
 comparator's offset by bisection, its noise estimate and decision delay), so the model never runs on
 numbers from another corner. ``model/typical.parameters`` holds the set at typical for the logic
 bench and is made by ``make model-parameters``.

@@ -187,3 +187,12 @@ so the dummies' top plates floated. They now have 1.46 um boxes of four cuts eac
 generator's default 0.2 um surround, the half unit's Vmim cut did not fit either, so its top plate
 floated and MIM.h failed. The half units are generated with ``cap_surround 0 ccov 82``, which fits
 one Vmim with 0.36 um of enclosure.
+
+DNL bench on the DAC's schematic
+--------------------------------
+
+To keep the planted bit 6 fault visible with the DAC's layout key in place, the ``dnl`` bench first
+read ``circuit/dac.spice`` in place of the netlist that signoff hands it. signoff refuses a command
+bench that never reads that netlist, and the row gave no value in any of its 40 samples. The bench
+now reads the extraction, whose 256 units each draw their own mismatch, and the fault is planted in
+the layout script, where both DNL rows catch it.

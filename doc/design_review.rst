@@ -321,12 +321,19 @@ it.
    * - B4
      - major
      - Once the DAC's layout key is in the monitor's configuration, a bench that lists the DAC
-       simulates its extraction, so ``tests/faults/dac_missing_unit.patch`` would move no figure of
-       the ``dnl`` bench. The specification's DNL row also names the schematic's weights.
-     - The ``dnl`` bench reads ``circuit/dac.spice`` with signoff's models and mismatch seed, whatever
-       the configuration simulates elsewhere. The drawn DAC's own DNL is the row ``dac_dnl`` of
-       ``signoff/dac.toml``.
-     - faults check of ``signoff/monitor.toml`` in CI, row ``dnl``
+       simulates its extraction, so the schematic patch ``tests/faults/dac_missing_unit.patch``
+       would move no figure of the ``dnl`` bench. The specification's DNL row also names the
+       schematic's weights.
+     - We first let the ``dnl`` bench read ``circuit/dac.spice`` itself. signoff refuses a command
+       bench that never reads the netlist it is handed, and hands it only the extraction of a
+       drawn block, so the row gave no value in the clean-clone run at commit 50c8d8b. The bench
+       now takes the extracted DAC's weights under the kit's mismatch: every unit is its own
+       instance there and draws its own mismatch as on the schematic, and the layout's own error
+       (the row ``dac_dnl``) comes on top, so the row is harder to meet, not easier. The planted
+       fault moved into ``layout/dac.tcl`` with ``build = "make layout"``: one bit 6 unit loses the
+       via from its plate to its track. ``dnl`` and ``dac_dnl`` both catch it.
+     - faults checks of ``signoff/monitor.toml`` (row ``dnl``) and ``signoff/dac.toml`` (row
+       ``dac_dnl``)
    * - B7
      - minor
      - Two half units with their Metal5 plates and enclosure need 4.89 um, and one unit's slot is
