@@ -191,11 +191,12 @@ and leaves the flag as it is.
 Specification and results
 -------------------------
 
-Every row of the specification and the project's own rows, from ``signoff run`` on both
-configurations in the ``.ci/run`` of a clean clone at commit 263aa32. "Channel" is the whole
-channel on transistors, its blocks on the schematic with the extracted comparator and the sequencer
-in the loop. "Model" is the real-number model with its parameters measured from those blocks at the
-same corner. An empty cell is a corner at which the row is not run.
+Every row of the specification and the project's own rows, from ``signoff run`` on every
+configuration in the ``.ci/run`` of a clean clone at commit f6731bc. "Channel" is the whole
+channel on transistors, all five blocks on their extracted layouts with the routes between them
+estimated, and the sequencer in the loop. "Model" is the real-number model with its parameters
+measured from those blocks at the same corner. An empty cell is a corner at which the row is not
+run. The drawn blocks' own rows are under "Layout".
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +232,9 @@ same corner. An empty cell is a corner at which the row is not run.
      - fast
    * - trip_error
      - 0.1 LSB
-     - 0.011 LSB
-     - 0.011 LSB
-     - 0.050 LSB
+     - 0.024 LSB
+     - 0.029 LSB
+     - 0.046 LSB
      - transistors, channel
      - fast
    * - fast_compare_mismatch_wrong
@@ -269,34 +270,34 @@ same corner. An empty cell is a corner at which the row is not run.
      - 4.36 kOhm
      - 4.79 kOhm
      - 3.92 kOhm
-     - schematic
+     - extracted attenuators
      - divider
    * - divider_ratio_sigma0 to 3
      - 0.5 LSB
-     - 0.21, 0.28, 0.21, 0.19 LSB (40 samples)
+     - 0.24, 0.26, 0.22, 0.24 LSB (40 samples)
      -
      -
-     - schematic
+     - extracted attenuators
      - divider
    * - comparator_offset_sigma
      - 1.5 mV
      - 0.457 mV (40 samples)
      -
      -
-     - extracted
+     - extracted comparator
      - offset
    * - comparator_decision
      - 20 ns
      -
      - 3.80 ns
      -
-     - extracted
+     - extracted comparator
      - decision
    * - reset_pedestal
      - 0.4 mV
-     - 0.041 mV
-     - 0.026 mV
-     - 0.045 mV
+     - 0.030 mV
+     - 0.065 mV
+     - 0.004 mV
      - transistors, channel
      - sampler
    * - preamp_gain
@@ -304,20 +305,20 @@ same corner. An empty cell is a corner at which the row is not run.
      - 6.62
      - 8.45
      - 4.90
-     - schematic
+     - schematic preamp and latch
      - preamp
    * - decision_noise (estimate)
      - 400 uV
-     - 215 uV
-     - 169 uV
-     - 288 uV
-     - transistors, channel
+     - 213 uV
+     - 167 uV
+     - 285 uV
+     - transistors, extracted blocks
      - noise
    * - model_trip
      - 0.5 LSB
-     - 0.064 LSB
-     - 0.064 LSB
-     - 0.103 LSB
+     - 0.036 LSB
+     - 0.035 LSB
+     - 0.042 LSB
      - model against channel
      - trip
    * - dnl
@@ -325,7 +326,7 @@ same corner. An empty cell is a corner at which the row is not run.
      - 0.170 LSB (worst of 40 samples)
      -
      -
-     - model, DAC from the schematic
+     - model, extracted DAC under mismatch
      - dnl
    * - glitch_rejection (stretch)
      - at least 10
@@ -378,25 +379,34 @@ same corner. An empty cell is a corner at which the row is not run.
      - flow
 
 Four planted slips are caught in the same run: a crossed finger in the comparator's input quad (by
-LVS), a preamp pair typed ten times too narrow (by preamp_gain), a DAC bit 6 one unit short (by dnl)
-and a deglitch that moves a flag after 7 decisions (by logic_bench_failures).
+LVS), a preamp pair typed ten times too narrow (by preamp_gain), a via left out under one bit 6 unit
+of the drawn DAC (by dnl, and by dac_dnl in the DAC's own configuration) and a deglitch that moves a
+flag after 7 decisions (by logic_bench_failures).
 
-The model trips 0.06 LSB below the channel at tt and slow. At the fast corner the gap grows with the
-code, from 0.01 LSB at the bottom of the windows to 0.10 LSB at the top, alike on all four channels.
-The model takes each attenuator's ratio at mid-window, so we take the gap for the ratio's change
-across the window at 125 C, which we have not traced further. The flow's route figure is the
-detailed router's own count; no DRC was run on the flow's GDS.
+The dnl row's weights are those of the extracted DAC under the kit's mismatch. Each of its 256 units
+is an instance of its own there and draws its own mismatch, as on the schematic, and the layout's
+systematic error comes on top. signoff hands a command bench only the extraction of a drawn block,
+so the schematic's weights that the specification names are not run apart.
+
+The model trips 0.035 to 0.042 LSB below the channel at every corner and every code, alike on all
+four channels. It takes each channel's front end as a ratio and an input offset, measured in the
+tracking state at codes 30 and 112, because the leakage into the tracked input at 125 C falls as
+the input rises. What is left is the channel's reset pedestal and kickback, which the model does not
+carry. The flow's route figure is the detailed router's own count; no DRC was run on the flow's
+GDS.
 
 Accuracy and trim
 -----------------
 
 CI applies no trim, and without mismatch every channel trips within 0.05 LSB of its ideal level at
-every corner (row trip_error). Mismatch adds the comparator's offset and each attenuator's ratio
+every corner (row trip_error), with every block extracted. Mismatch adds the comparator's offset and each attenuator's ratio
 error. Referred to the divided input through the in-channel gain of 0.66, the comparator's offset
 sigma is 0.69 mV (0.20 LSB), shared by all channels. Each attenuator adds its own ratio error,
-0.19 to 0.28 LSB sigma at the top of its window. Untrimmed, a channel's error is then about 0.35 LSB
-sigma. Over the 8 mismatch samples of the whole channel in the run above, no fast compare at 1 LSB
-from its threshold went wrong, and the worst trip error of a sample was 0.38 LSB.
+0.22 to 0.26 LSB sigma at the top of its window on the extracted strings. Untrimmed, a channel's
+error is then about 0.35 LSB sigma. Over the 8 mismatch samples of the whole channel at tt in the
+run above, no fast compare at 1 LSB from its threshold went wrong, and the worst trip error of a
+sample was 0.41 LSB. The same samples at the slow and fast corners, run once outside CI
+(``doc/mismatch.rst``), made no wrong decision either, with a worst of 0.40 and 0.38 LSB.
 
 At test, each channel's threshold code and trim_half bit absorb its own offset and ratio error to
 within a quarter LSB, 0.88 mV at the divided input.
@@ -433,44 +443,47 @@ named under "Specification and results", on the extracted layouts.
      - Size (um)
      - Area (um^2)
      - Matching
-     - Its own row
+     - Its own row at tt, slow and fast
    * - comparator
      - 75.7 x 39.0
      - 2952
      - input pair as a cross-quad, ABBA over BAAB with end dummies; rppd loads interdigitated in
        four segments each
-     - comparator_offset_sigma and comparator_decision
+     - comparator_decision, 3.80 ns at slow (at most 20 ns)
    * - DAC
      - 74.6 x 86.5
      - 6446
      - 16 by 16 units in a ring of dummies, each bit point-symmetric about the centre, bit 7 a
        checkerboard, the spare slot a dummy, the half units in the ring beside the core
-     - dac_dnl
+     - dac_dnl, 0.059, 0.054 and 0.065 LSB (at most 0.5 LSB)
    * - sampler
      - 68.4 x 27.6
      - 1888
      - reset and replica switches in one row and one orientation between two dummies, the
        replica capacitor beside them, each sampling gate beside its bit's route
-     - reset_pedestal
+     - reset_pedestal with the DAC's schematic, 0.140, 0.121 and 0.182 mV (at most 0.4 mV)
    * - mux
      - 40.0 x 9.3
      - 372
      - four identical paths in a row, each clamp beside its middle node
-     - off_path_error
+     - off_path_error, 1.3e-4, 1.7e-7 and 0.085 mV (at most 0.1 mV)
    * - attenuators
      - 144.4 x 46.5
      - 6716
      - each string in one row, its tap unit at the centre and a dummy at each end
-     - divider_thevenin
+     - divider_thevenin, 4.36, 4.79 and 3.92 kOhm (at most 5 kOhm)
+
+The sampler's own row loads it with the DAC's schematic, which lacks the drawn units' wiring, so
+its pedestal there is larger than the channel's row reset_pedestal above, where the drawn DAC and
+the drawn sampler's wiring on the top plate nearly cancel.
 
 The DAC's 256 unit slots sit at a 3.72 um pitch. Each core row's top plates are joined by a
 TopMetal1 strap to a bus that runs down the east side, between the core and the ring, and leaves at
 the north edge. Each column carries one metal3 track per bit that it holds, under the plates, to
 that bit's metal2 bus, and a vss metal4 strip lies under every gap between rows, so no bottom-plate
 track sees the top plate's fringe. The plate drivers form one row along the south edge, a slice a
-plate with its complement inverter and its stack. The layout alone leaves a DNL of 0.059, 0.054 and
-0.065 LSB at tt, slow and fast, all at code 63, against 0.0003 LSB for the same bench on the
-schematic. Wiring adds about 0.33 fF to each 8.16 fF unit, and the units at the array's edges and
+plate with its complement inverter and its stack. The layout alone leaves its DNL at code 63 at every corner, against 0.0003 LSB for the same bench
+on the schematic. Wiring adds about 0.33 fF to each 8.16 fF unit, and the units at the array's edges and
 beside the top plate's bus carry a little more.
 
 The sampler's gates run in bit order along the edge that faces the DAC, each with its PMOS over its

@@ -26,33 +26,33 @@ moves after 8 equal decisions of that channel. `doc/datasheet.rst` is the datash
 
 ## Results
 
-The whole channel runs its blocks on the schematic (hand-written SPICE with estimated wire loads)
-and the comparator on the netlist extracted from its drawn layout, with the sequencer running in
-ngspice through d_cosim. The comparator's own benches run on that extracted netlist too, and the
-preamp bench runs the preamp and latch on the schematic. The model rows run the channel's
-real-number model under the sequencer in Icarus, with its parameters measured from block runs at
-the same corner. The figures are from `signoff run` on both configurations in the `.ci/run` of a
-clean clone at commit 263aa32. An empty cell is a corner at which the row is not run.
+Every block is drawn, and the whole channel runs on the netlists extracted from the five drawn
+layouts (capacitance only), with the routes between the blocks estimated in `circuit/channel.spice`
+and the sequencer running in ngspice through d_cosim. The comparator's own benches run on its
+extracted netlist, and the preamp bench runs the preamp and latch on the schematic. The model rows
+run the channel's real-number model under the sequencer in Icarus, with its parameters measured
+from runs of the extracted blocks at the same corner. The figures are from `signoff run` on every
+configuration in the `.ci/run` of a clean clone at commit f6731bc. An empty cell is a corner at
+which the row is not run.
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
 | fast_compare_wrong | 0 decisions | 0 | 0 | 0 | fast | channel |
 | fast_compare_cycles | 4 cycles | 4 | 4 | 4 | fast | channel |
 | trim_half_wrong | 0 decisions | 0 | 0 | 0 | fast | channel |
-| trip_error | 0.1 LSB | 0.011 LSB | 0.011 LSB | 0.050 LSB | fast | channel |
+| trip_error | 0.1 LSB | 0.024 LSB | 0.029 LSB | 0.046 LSB | fast | channel |
 | fast_compare_mismatch_wrong | 0 decisions | 0 (8 samples) | | | fast | channel |
 | analog_power | 0.3 mW | 0.062 mW | | | fast | channel |
-| divider power, printed apart | | 0.478 mW | 0.439 mW | 0.520 mW | fast | channel |
 | conversion_error | 1 LSB | 0.297 LSB | | | convert | channel |
-| divider_thevenin, worst of -40 and 125 C | 5 kOhm | 4.36 kOhm | 4.79 kOhm | 3.92 kOhm | divider | schematic |
-| divider_ratio_sigma0 to 3 | 0.5 LSB | 0.21, 0.28, 0.21, 0.19 LSB (40 samples) | | | divider | schematic |
-| comparator_offset_sigma | 1.5 mV | 0.457 mV (40 samples) | | | offset | extracted |
-| comparator_decision | 20 ns | | 3.80 ns | | decision | extracted |
-| reset_pedestal | 0.4 mV | 0.041 mV | 0.026 mV | 0.045 mV | sampler | channel |
-| preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp | schematic |
-| decision_noise, an estimate | 400 uV | 215 uV | 169 uV | 288 uV | noise | channel |
-| model_trip | 0.5 LSB | 0.064 LSB | 0.064 LSB | 0.103 LSB | trip | model against channel |
-| dnl | 0.5 LSB | 0.170 LSB (worst of 40 samples) | | | dnl | model, DAC from the schematic |
+| divider_thevenin, worst of -40 and 125 C | 5 kOhm | 4.36 kOhm | 4.79 kOhm | 3.92 kOhm | divider | attenuators extracted, mux schematic |
+| divider_ratio_sigma0 to 3 | 0.5 LSB | 0.24, 0.26, 0.22, 0.24 LSB (40 samples) | | | divider | attenuators extracted, mux schematic |
+| comparator_offset_sigma | 1.5 mV | 0.457 mV (40 samples) | | | offset | comparator extracted |
+| comparator_decision | 20 ns | | 3.80 ns | | decision | comparator extracted |
+| reset_pedestal | 0.4 mV | 0.030 mV | 0.065 mV | 0.004 mV | sampler | channel |
+| preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp | preamp and latch schematic |
+| decision_noise, an estimate | 400 uV | 213 uV | 167 uV | 285 uV | noise | sampler, DAC and comparator extracted |
+| model_trip | 0.5 LSB | 0.036 LSB | 0.035 LSB | 0.042 LSB | trip | model against channel |
+| dnl | 0.5 LSB | 0.170 LSB (worst of 40 samples) | | | dnl | model, DAC extracted under mismatch |
 | glitch_rejection, stretch | at least 10 | 39.8 | | | glitch | model |
 | enob, stretch | at least 7.5 | 7.92 | | | enob | model |
 | logic_bench_failures | 0 | 0 | | | logic | RTL in Icarus |
@@ -61,36 +61,60 @@ clean clone at commit 263aa32. An empty cell is a corner at which the row is not
 | flow_setup_slack, worst of slow and fast | at least 0 ns | 27.85 ns | | | flow | stock flow |
 | flow_hold_slack, worst of slow and fast | at least 0 ns | 0.096 ns | | | flow | stock flow |
 
-"channel" means the schematic blocks with the extracted comparator, and "model" the model with
-parameters from those blocks. signoff's own table marks every row "met on the schematic", also
-where the comparator is extracted, and notes that the kit's sg13g2_buf_1 in those benches is
-simulated from its SPICE netlist. The run folders' `cells.spice` hold the comparator as "extracted by
-Magic". In `signoff/comparator.toml` the drawn comparator passes DRC, LVS and extraction
-(2952 um^2), and comparator_decision is 3.80 ns at slow on the extracted netlist.
+"channel" means the whole channel with all five blocks extracted, and "model" the model with
+parameters from those blocks. The attenuators draw 0.478 mW from the rails at tt, printed apart
+from analog_power. model_trip is the worst of eight codes, and each channel's worst at fast is
+0.042, 0.039, 0.041 and 0.040 LSB. signoff's own table marks the rows of deck benches "met on the
+schematic" and those of command benches as run on the configured netlists, although every run
+folder's `cells.spice` holds the blocks as "extracted by Magic". It also notes that the kit's
+sg13g2_buf_1 in those benches is simulated from its SPICE netlist.
 
-Four planted faults are caught: a crossed finger in the input quad by LVS, a preamp pair typed
-9.6 um wide by preamp_gain, a DAC bit 6 one unit short by dnl, and a deglitch that moves a flag
-after 7 decisions by logic_bench_failures.
+Each drawn block has a configuration of kind analog of its own, where it passes DRC, LVS and
+extraction and meets one row on its extracted netlist alone:
+
+| block | configuration | area | row | limit | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| comparator | `signoff/comparator.toml` | 2952 um^2 | comparator_decision | 20 ns | | 3.80 ns | |
+| DAC | `signoff/dac.toml` | 6446 um^2 | dac_dnl, layout alone | 0.5 LSB | 0.059 LSB | 0.054 LSB | 0.065 LSB |
+| sampler | `signoff/sampler.toml` | 1888 um^2 | reset_pedestal, DAC schematic | 0.4 mV | 0.140 mV | 0.121 mV | 0.182 mV |
+| mux | `signoff/mux.toml` | 372 um^2 | off_path_error | 0.1 mV | 1.3e-4 mV | 1.7e-7 mV | 0.085 mV |
+| attenuators | `signoff/divider.toml` | 6716 um^2 | divider_thevenin, worst of -40 and 125 C | 5 kOhm | 4.36 kOhm | 4.79 kOhm | 3.92 kOhm |
+
+The sampler's own bench loads it with the DAC's schematic, whose units lack the layout's 0.33 fF of
+wiring each, so its pedestal there is larger than in the channel, where the drawn DAC and the drawn
+sampler's top-plate wiring nearly cancel. off_path_error is three quarters of four off paths'
+leakage times the impedance at vin, with the other rails at 0 V; at fast its worst is input 0 at
+0.1 V, 19.9 nA through 4.29 kOhm.
+
+Four planted faults are caught: a crossed finger in the comparator's input quad by LVS, a preamp
+pair typed 9.6 um wide by preamp_gain, a via left out under one bit 6 unit of the drawn DAC by dnl
+in the monitor and by dac_dnl in the DAC's configuration, and a deglitch that moves a flag after 7
+decisions by logic_bench_failures.
 
 The flow's route figure is the detailed router's own count. The router skips some enclosure rules
 on Cont and Via1 (its warning DRT-0349), and no DRC was run on the GDS that the flow writes, which
 the IP does not use.
 
-The crossings of supply, temperature and passives, run once outside CI by `make crossings`, are in
-`doc/crossings.rst`. Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
+The crossings of supply, temperature and passives and the mismatch samples at the slow and fast
+corners, each run once outside CI with every block extracted, are in `doc/crossings.rst` and
+`doc/mismatch.rst`. At the crossings no decision went wrong and the worst trip error was 0.088 LSB,
+at the fast corner with slow passives. Over the 8 samples at slow and at fast no decision went wrong,
+and the worst trip error of a sample was 0.40 LSB at slow and 0.38 LSB at fast, from divider
+mismatch. Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 | block | file | what it does |
 |---|---|---|
-| attenuators | `circuit/divider.spice` | identical 4.5 kOhm rppd units, 1:20, 1:13, 1:7 and 1:5 |
-| mux | `circuit/mux.spice` | 4:1 transmission gates, NMOS of L = 0.5 um |
-| sampler | `circuit/sampler.spice` | bottom-plate sampling gates, top-plate reset to vcm, 1 pF replica, interlock on the DAC's driver enable |
-| DAC | `circuit/dac.spice` | 256 unit cap_cmim, dummy unit split for trim_half, tri-state plate drivers on vref and vss, their enable out to the sampler |
+| attenuators | `circuit/divider.spice`, `layout/divider.tcl` | identical 4.5 kOhm rppd units, 1:20, 1:13, 1:7 and 1:5, each string in a row with its tap at the centre |
+| mux | `circuit/mux.spice`, `layout/mux.tcl` | 4:1 transmission gates, NMOS of L = 0.5 um, four identical paths in a row |
+| sampler | `circuit/sampler.spice`, `layout/sampler.tcl` | bottom-plate sampling gates, top-plate reset to vcm, 1 pF replica, interlock on the DAC's driver enable |
+| DAC | `circuit/dac.spice`, `layout/dac.tcl` | 256 unit cap_cmim in a common-centroid array with a dummy ring, dummy unit split for trim_half, tri-state plate drivers on vref and vss, their enable out to the sampler |
 | preamp | `circuit/preamp.spice` | PMOS pair, rppd loads in four segments each, tail mirrored from ibias |
 | latch | `circuit/latch.spice` | PMOS StrongARM with its own inverted clock, NOR SR latch |
 | comparator | `circuit/comparator.spice`, `layout/comparator.tcl` | preamp and latch, drawn in Magic from the kit's generators (75.7 um by 39.0 um) |
-| channel | `circuit/channel.spice` | the level above, included by the benches |
+| channel | `circuit/channel.spice` | the level above, included by the benches, with estimated routes between the blocks |
+| layout procs | `layout/draw.tcl`, `layout/rows.tcl` | rectangles, vias, placed generator cells and ports, shared by the block scripts, and the MOS rows of the sampler and mux |
 | model | `model/monitor_channel.sv` | real-number model of the channel, its parameter set in one file |
 | sequencer | `rtl/monitor_ctrl.sv` | fast compares and conversions channel by channel, LFSR sample offsets, deglitch and flags |
 | flow | `flow/run.sh` | the stock OpenROAD flow over the sequencer at 10 MHz, slow and fast corners with a 5 % derate |
@@ -119,13 +143,15 @@ its own ratio error, which the threshold codes and that bit absorb at test.
 Two commands set up and check everything:
 
 ```
-make check    # builds the d_cosim models and the comparator's layout, then runs signoff on every configuration in signoff/
+make check    # builds the d_cosim models and every block's layout, then runs signoff on every configuration in signoff/
 make test     # known-answer tests of the project's own measurements
 ```
 
 `make sim` runs the fast-compare bench at typical and prints each decision. `make crossings` runs
-it at the crossings of the specification's ranges and writes `doc/crossings.rst`, and `make
-layout-image` draws `doc/comparator_layout.png`. `make plots` draws the datasheet's curves from runs
+it at the crossings of the specification's ranges and writes `doc/crossings.rst`. `make mismatch`
+runs it under the 8 mismatch samples at the slow and fast corners and writes `doc/mismatch.rst`.
+`make layout` draws the five blocks into build/layout/, and `make layout-image` renders each into
+`doc/CELL_layout.png`. `make plots` draws the datasheet's curves from runs
 of its own and installs Debian's python3-matplotlib for them. `make model-parameters` writes
 `model/typical.parameters`, the model's parameter set at typical, which the logic bench uses.
 
@@ -135,22 +161,27 @@ read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, with the 
 `$PDK_ROOT`.
 
 The `signoff` command is a required tool. It runs every bench at the tt, slow and fast corners of
-`signoff/monitor.limits.toml`, checks the drawn comparator's DRC, LVS and extraction in
-`signoff/comparator.toml`, and holds each figure to the specification. Its last line is the
+`signoff/monitor.limits.toml`, checks each drawn block's DRC, LVS and extraction in its own
+configuration (`signoff/comparator.toml`, `dac.toml`, `sampler.toml`, `mux.toml` and
+`divider.toml`), and holds each figure to the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in
 `signoff/pending`.
 
 ## Run times
 
-In the `.ci/run` of a clean clone at commit 263aa32, the whole run took 1106 s on 8 cores, 946 s of
-it in the monitor's spec checks and 103 s in its planted faults. Earlier clean-clone runs gave the fast
-bench 107 s of one core at tt for its 13.75 us of circuit time, the convert bench 67 s and each
-offset sample 90 s. In the run at 263aa32, each trip bench took about 290 s of
-one core, most of it in the block runs that measure the model's parameters, the glitch and enob
-benches about 205 s, and the flow 117 s on two cores.
+In the `.ci/run` of a clean clone at commit f6731bc, the whole run took 1416 s on 8 cores, 1133 s
+of it in the monitor's spec checks and 110 s in its planted faults. The five block
+configurations took under 2 minutes together, most of it the sampler's bench, and Magic draws and
+extracts the 256-unit DAC in seconds. On the extracted channel the fast bench took 167, 164 and
+161 s of one core at tt, slow and fast for its 13.75 us of circuit time, the convert bench 107 s
+and each offset sample about 95 s. Each trip bench took about 400 s of one core, most of it in
+the block runs that measure the model's parameters, the glitch and enob benches about 300 s, and
+the flow 124 s on two cores.
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the review of the plan and of
-the first landing, the divider spread and the decision-error budget. `doc/design_failures.rst` keeps the failures met while building the
-channel, and `doc/crossings.rst` the crossings run.
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the reviews of the plan, of
+the first landing and of the drawn blocks and the model, with the divider spread and the
+decision-error budget. `doc/design_failures.rst` keeps the failures met while building the channel,
+`doc/crossings.rst` the crossings run and `doc/mismatch.rst` the mismatch samples at the slow and
+fast corners.
