@@ -516,12 +516,12 @@ records its commit and commands in ``doc/plots.txt``.
 
 .. image:: trip_error.png
 
-Trip error of each channel at the three corners, from the fast bench on transistors (schematic
-blocks with the extracted comparator), no mismatch.
+Trip error of each channel at the three corners, from the fast bench on transistors with every
+block extracted, no mismatch.
 
 .. image:: dnl.png
 
-DNL of the model over 40 capacitor-mismatch samples of the schematic's DAC at typical.
+DNL of the model over 40 capacitor-mismatch samples of the extracted DAC at typical.
 
 .. image:: false_trips.png
 

@@ -25,6 +25,7 @@ DOC = ROOT / "doc"
 SIZE = (6.0, 4.0)
 DPI = 100
 CHANNELS = 4
+BLOCKS = ("divider", "mux", "sampler", "dac", "comparator")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 PHASE_LINE = re.compile(r"^phase (\d+)/(\d+): flagged (\S+) fixed, (\S+) random$")
 
@@ -155,8 +156,9 @@ def read_trip(run):
     for corner, folder in run.run_folders().items():
         found = figures(folder / "post.log", names)
         errors[corner] = [found[name] for name in names]
-    if "comparator" in run.schematic_cells():
-        raise PlotError("fast ran the comparator's schematic, not its extraction")
+    schematic = sorted(set(BLOCKS) & set(run.schematic_cells()))
+    if schematic:
+        raise PlotError(f"fast ran the schematic of {', '.join(schematic)}, not the extraction")
     return errors, limit(run.config, "fast.trip_error_lsb", "max")
 
 
@@ -178,7 +180,7 @@ def draw_trip(run, errors, bound, commit):
     axes.set_title("Trip error of each channel from the comparator's inputs", fontsize=9)
     axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.08), ncols=len(errors), frameon=False)
     axes.grid(axis="y", linewidth=0.3)
-    footnote(figure, f"fast bench on transistors, schematic with extracted comparator; corners "
+    footnote(figure, f"fast bench on transistors, every block extracted; corners "
              f"{', '.join(run.corners)}; no mismatch", commit)
     return save(figure, "trip_error.png")
 
@@ -221,7 +223,7 @@ def draw_dnl(run, curves, bound, commit):
     axes.set_ylabel("DNL (LSB)")
     axes.set_title(f"DNL of {len(curves)} mismatch samples overlaid, worst {worst:.3f} LSB", fontsize=9)
     axes.grid(linewidth=0.3)
-    footnote(figure, f"dnl bench: model with the schematic's DAC capacitances of each sample; "
+    footnote(figure, f"dnl bench: model with the extracted DAC's capacitances of each sample; "
              f"{len(curves)} mismatch samples at {', '.join(run.corners)}; 0.01 LSB ramp", commit)
     return save(figure, "dnl.png")
 
@@ -326,7 +328,7 @@ def main(argv):
     lines = [f"The plots of the datasheet, drawn by doc/plots.py from `make plots` at commit {commit}.", ""]
     for path, run in drawn:
         lines += [path.relative_to(ROOT).as_posix(), f"    {run.command}", f"    signoff exited with {run.status}"]
-    lines += ["", "doc/comparator_layout.png is drawn by `make layout-image`, not by this target."]
+    lines += ["", "The layout images doc/*_layout.png are drawn by `make layout-image`, not by this target."]
     (DOC / "plots.txt").write_text("\n".join(lines) + "\n")
     return 0
 
