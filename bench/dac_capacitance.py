@@ -92,3 +92,11 @@ def measure(header, netlist, directory, name="capacitance"):
         return read(output)
     except CapacitanceError as error:
         raise CapacitanceError(f"{error}, see {folder / (name + '.log')}") from None
+
+
+def report(capacitances, figures):
+    """Prints the plate capacitances in fF and the figures made from them, as signoff reads them."""
+    for name, value in capacitances.items():
+        print(f"{name}_ff = {value * 1e15:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

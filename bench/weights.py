@@ -16,10 +16,7 @@ def main():
     except (spice.SimulationError, dac_capacitance.CapacitanceError, weights.WeightsError, OSError) as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1
-    for name, value in capacitances.items():
-        print(f"{name}_ff = {value * 1e15:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    dac_capacitance.report(capacitances, figures)
     return 0
 
 

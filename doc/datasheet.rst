@@ -491,6 +491,11 @@ NMOS and its bit's metal4 route beside it. reset_top leaves the reset row on met
 edge, away from the top plate's riser, because a first route beside it coupled four times more of
 the switches' edge into top than into the replica.
 
+The mux's four paths sit in a row at a 10 um pitch, inputs on the south edge, selects on the north
+edge and vin leaving on the east. In each path the NMOS row holds the select inverter and the
+outer and inner gates, and the PMOS row holds the inverter, the outer gate, the clamp and the inner
+gate, the clamp between the two PMOS halves so that the middle node's strap runs through it.
+
 The attenuators' four rows stand side by side, string 0 at the west, over one vss bus of metal3,
 metal4 and metal5. The order along each row is a dummy, the upper units, the tap, the upper units
 and a dummy: D U1..U9 T U10..U19 D for the 1:20 string, and alike for the others. The 1:20 string

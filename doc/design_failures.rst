@@ -196,3 +196,36 @@ read ``circuit/dac.spice`` in place of the netlist that signoff hands it. signof
 bench that never reads that netlist, and the row gave no value in any of its 40 samples. The bench
 now reads the extraction, whose 256 units each draw their own mismatch, and the fault is planted in
 the layout script, where both DNL rows catch it.
+
+Reset pedestal of the first sampler layout
+------------------------------------------
+
+The first drawn sampler gave a pedestal of 0.23, 0.19 and 0.29 mV at tt, slow and fast on its own
+bench, against 0.03 mV on the schematic. Hand runs of the extracted netlist, changing one thing at
+a time, found the reset_top riser beside the top plate's riser. It coupled 0.41 fF into top and
+0.06 fF into the replica, where the switches' charge cancels only for about 2.1 times the
+replica's share. reset_top now leaves the reset row on metal3 towards the west edge, which leaves
+0.18 fF on top. Magic also extracts the reset switch's two fingers as two devices, which the kit's
+model charges a little differently from one device of two fingers; that alone moves the schematic
+pedestal from 0.032 to 0.115 mV and stays.
+
+Driver current once the sampling gates open
+-------------------------------------------
+
+With the DAC extracted, the sampler bench can no longer read the drivers' own currents by device
+name. Sensing the DAC's vref and vss pins instead read 32.8 uA, which is the plates charging
+through junctions and wiring, not driver current. The bench now runs a second DAC whose plates and
+top plate follow the first's and whose drivers let go 10 ns earlier, and overlap_ua is the first
+DAC's current beyond it. A hand run with the drivers letting go 1.4 ns late reads 558 uA. In the
+whole channel with every block extracted (the clean-clone run at f6731bc), the gates open 1.53,
+1.91 and 1.40 ns after the last driver lets go at tt, slow and fast, and overlap_ua reads 2.5, 1.7
+and 2.9 uA for a fraction of a nanosecond, against about 0.2 uA with the DAC's schematic. We have
+not traced that residue to a device.
+
+Generator vias on short fingers
+-------------------------------
+
+Fingers under 0.9 um drawn with the generator's own vias failed metal1 and metal2 spacing, Via1
+spacing and minimum area in the sampler and the mux, because the vias crowd the gate pads. Those
+fingers are drawn without the generator's vias, and their strips reach out on metal1 away from the
+pads to take their vias there.
