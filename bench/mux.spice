@@ -69,7 +69,7 @@ foreach selected 0 1 2 3
     echo "leak{$selected}_{$end}_na = $&leak_na"
     echo "impedance{$selected}_{$end}_kohm = $impedance"
     echo "error{$selected}_{$end}_mv = $&error_mv"
-    if abs(error_mv) > $worst
+    if abs(error_mv) gt $worst
       let size = abs(error_mv)
       set worst = "$&size"
     end

@@ -203,9 +203,9 @@ echo "interlock_ns = $&interlock_ns"
 * From the moment the sampling gates start to open, so the drivers' own
 * turn-off charge is left out. Less the second DAC's currents and the enable
 * net's, what stays is the current that the plate drivers pass because they
-* let go late. With the interlock working, about 0.2 uA of the NOR's kick
-* stays for a fraction of a nanosecond, since part of it leaves the DAC
-* through its stack nodes and plates; drivers let go 1.4 ns late gave
+* let go late. With the interlock working, a residue stays for a fraction
+* of a nanosecond, about 0.2 uA of the NOR's kick with the DAC's schematic
+* and 1.7 to 2.9 uA with the drawn DAC; drivers let go 1.4 ns late gave
 * 0.56 mA.
 let vref_current = abs(i(vsense_vref) - i(vsense_early_vref))
 let vss_current = abs(i(vsense_vss) - i(vsense_early_vss) - i(vsense_vdd) + i(vsense_early_vdd) + i(vsense_enable))

@@ -2,10 +2,11 @@
 
 // Real-number model of the analog channel, driven by the same controls as the
 // transistors. The selected rail is divided by its ratio, shifted by the
-// front end's input offset, and tracked on the bottom plates; the top plate's charge is fixed when reset_top falls, and kT/C
-// noise is drawn then. With the drivers on, the top plate moves by charge
-// sharing, and each rise of latch_clk compares replica against top with the
-// comparator's offset and noise. The numbers come from one parameter set, a
+// front end's input offset, and tracked on the bottom plates; the top plate's
+// charge is fixed when reset_top falls, and kT/C noise is drawn then. With
+// the drivers on, the top plate moves by charge sharing, and each rise of
+// latch_clk compares replica against top with the comparator's offset and
+// noise. The numbers come from one parameter set, a
 // file of "name value" lines named by +parameters=PATH.
 module monitor_channel (
     input  real        rail0,
