@@ -8,20 +8,22 @@
 + trim3 trim2 trim1 trim0
 + sel0 sel1 sel2 sel3 track reset_top dac_drive bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half latch_clk
 + above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1 code_channel0 valid
-+ vdd_logic vss
++ self_test test_busy test_fail code_test vdd_logic vss
 
 * receivers, each loaded like a standard-cell input
 Xload_clk clk vss cparasitic c=3f
 Xload_rst rst_n vss cparasitic c=3f
 Xload_decision decision vss cparasitic c=3f
-Areceive [clk rst_n decision] [clk_d rst_n_d decision_d] receiver
+Xload_self_test self_test vss cparasitic c=3f
+Areceive [clk rst_n decision self_test] [clk_d rst_n_d decision_d self_test_d] receiver
 .model receiver adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 
-* Sequencer. Its inputs follow the model's ports, the 9-bit control vector
-* before the thresholds. Another d_cosim instance in the same run needs an
-* irreversible value other than 1.
+* Sequencer. Its inputs follow the model's ports, the 10-bit control vector
+* before the thresholds, and its outputs the test status before the rest.
+* Another d_cosim instance in the same run needs an irreversible value other
+* than 1.
 Asequencer [
-+ clk_d rst_n_d decision_d mode_convert random_enable trim3 trim2 trim1 trim0 threshold0_7
++ clk_d rst_n_d decision_d self_test_d mode_convert random_enable trim3 trim2 trim1 trim0 threshold0_7
 + threshold0_6 threshold0_5 threshold0_4 threshold0_3 threshold0_2 threshold0_1 threshold0_0
 + threshold1_7 threshold1_6 threshold1_5 threshold1_4 threshold1_3 threshold1_2 threshold1_1
 + threshold1_0 threshold2_7 threshold2_6 threshold2_5 threshold2_4 threshold2_3 threshold2_2
@@ -29,6 +31,7 @@ Asequencer [
 + threshold3_2 threshold3_1 threshold3_0
 + ]
 + [
++ test_busy_d test_fail_d code_test_d
 + sel0_d sel1_d sel2_d sel3_d track_d reset_top_d dac_drive_d bit7_d bit6_d bit5_d bit4_d bit3_d
 + bit2_d bit1_d bit0_d trim_half_d latch_clk_d above3_d above2_d above1_d above0_d code7_d code6_d
 + code5_d code4_d code3_d code2_d code1_d code0_d code_channel1_d code_channel0_d valid_d
@@ -67,11 +70,11 @@ Xbuffer_latch_clk latch_clk latch_clk_a vdd_logic vss sg13g2_buf_1
 * status for the bench's tables, 0 or 1 V
 Astatus [
 + above3_d above2_d above1_d above0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ code_channel1_d code_channel0_d valid_d
++ code_channel1_d code_channel0_d valid_d test_busy_d test_fail_d code_test_d
 + ]
 + [
 + above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1
-+ code_channel0 valid
++ code_channel0 valid test_busy test_fail code_test
 + ] status
 .model status dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=0.2n t_fall=0.2n)
 .ends controller

@@ -19,6 +19,7 @@ module logic_bench;
   logic [7:0] threshold[4];
   logic [3:0] trim_half = 4'b0000;
   logic [3:0] overvoltage = 4'b0000;
+  logic       self_test = 1'b0;
   real        rail[4];
   real        ratio[4];
 
@@ -33,8 +34,11 @@ module logic_bench;
   logic [3:0] above;
   logic [7:0] code;
   logic [1:0] code_channel;
+  logic       code_test;
   logic       valid;
   logic [3:0] flag;
+  logic       test_busy;
+  logic       test_fail;
   logic       decision;
 
   // Tally
@@ -95,6 +99,8 @@ module logic_bench;
   int flips[2][2];
   int polarity_restarts = 0;
   int releases = 0;
+  int test_rounds = 0;
+  int test_conversions = 0;
   int release_offsets[2][REMEMBERED_OFFSETS];
   int release_offset_count[2];
   bit restart_pending = 1'b0;
@@ -111,6 +117,7 @@ module logic_bench;
       .threshold3   (threshold[3]),
       .trim_half    (trim_half),
       .overvoltage  (overvoltage),
+      .self_test    (self_test),
       .decision     (decision),
       .sel          (sel),
       .track        (track),
@@ -122,8 +129,11 @@ module logic_bench;
       .above        (above),
       .code         (code),
       .code_channel (code_channel),
+      .code_test    (code_test),
       .valid        (valid),
-      .flag         (flag)
+      .flag         (flag),
+      .test_busy    (test_busy),
+      .test_fail    (test_fail)
   );
 
   monitor_channel channel (
@@ -301,7 +311,7 @@ module logic_bench;
 
   // Sample instant: reset_top falls
   always @(negedge reset_top) begin
-    if (rst_n === 1'b1) begin
+    if (rst_n === 1'b1 && test_busy !== 1'b1) begin
       int index;
       int offset;
       index = last_started;
@@ -331,7 +341,7 @@ module logic_bench;
 
   // DAC controls at each comparison
   always @(posedge latch_clk) begin
-    if (rst_n === 1'b1) begin
+    if (rst_n === 1'b1 && test_busy !== 1'b1) begin
       int index;
       string name;
       index = deciding_channel;
@@ -351,9 +361,19 @@ module logic_bench;
     end
   end
 
+  // Test round, its conversions judged by the self-test bench
+  always @(posedge test_busy) test_rounds++;
+
+  always @(negedge clk) begin
+    if (rst_n === 1'b1 && valid === 1'b1 && code_test === 1'b1) begin
+      idle_cycles = 0;
+      test_conversions++;
+    end
+  end
+
   // Decision: valid is read half a cycle after the edge that set it
   always @(negedge clk) begin
-    if (rst_n === 1'b1 && valid !== 1'b0) begin
+    if (rst_n === 1'b1 && valid !== 1'b0 && code_test !== 1'b1) begin
       int index;
       int gap;
       int ideal;
@@ -495,10 +515,17 @@ module logic_bench;
     check_reset_outputs("power-on reset, three cycles on");
     release_reset();
 
-    // Fast compares, random sample instants
+    // Fast compares, random sample instants, with a test round in the middle
+    while (script_position[0] < 20) @(decision_event);
+    #30ns self_test = 1'b1;
+    @(negedge test_busy);
+    check_value("test_fail after a round of a good channel", 0, test_fail);
+    #60ns check_value("test conversions of the round", 10, test_conversions);
+    self_test = 1'b0;
     while (script_position[0] < 40 || script_position[1] < 40 || script_position[2] < 40
            || script_position[3] < 40)
       @(decision_event);
+    check_value("test rounds", 1, test_rounds);
 
     // Conversions
     mode_convert = 1'b1;

@@ -14,6 +14,7 @@ module reset_test;
   logic [3:0][7:0] threshold = 'x;
   logic [3:0] trim_half = 4'bx;
   logic [3:0] overvoltage = 4'bx;
+  logic       self_test = 1'bx;
   logic       decision = 1'bx;
 
   logic [3:0] sel;
@@ -26,8 +27,11 @@ module reset_test;
   logic [3:0] above;
   logic [7:0] code;
   logic [1:0] code_channel;
+  logic       code_test;
   logic       valid;
   logic [3:0] flag;
+  logic       test_busy;
+  logic       test_fail;
 
   int unknowns = 0;
   int checks = 0;
@@ -46,6 +50,7 @@ module reset_test;
       .threshold3   (threshold[3]),
       .trim_half    (trim_half),
       .overvoltage  (overvoltage),
+      .self_test    (self_test),
       .decision     (decision),
       .sel          (sel),
       .track        (track),
@@ -57,8 +62,11 @@ module reset_test;
       .above        (above),
       .code         (code),
       .code_channel (code_channel),
+      .code_test    (code_test),
       .valid        (valid),
-      .flag         (flag)
+      .flag         (flag),
+      .test_busy    (test_busy),
+      .test_fail    (test_fail)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -73,9 +81,9 @@ module reset_test;
   // Output check, every 10 ns while checking
   always #10ns begin
     if (checking) begin
-      logic [35:0] outputs;
+      logic [38:0] outputs;
       outputs = {sel, track, reset_top, dac_drive, dac_bits, dac_trim, latch_clk, above, code,
-                 code_channel, valid, flag};
+                 code_channel, code_test, valid, flag, test_busy, test_fail};
       checks++;
       for (int index = 0; index < $bits(outputs); index++) begin
         if ($isunknown(outputs[index])) begin
@@ -88,9 +96,10 @@ module reset_test;
   end
 
   // Configuration from the SoC's registers, unknown until they are loaded
-  task automatic configure(input logic convert, input logic random);
+  task automatic configure(input logic convert, input logic random, input logic test);
     mode_convert  = convert;
     random_enable = random;
+    self_test     = test;
     threshold     = {8'd1, 8'd200, 8'd111, 8'd30};
     trim_half     = 4'b0101;
     overvoltage   = 4'b1100;
@@ -99,9 +108,24 @@ module reset_test;
   task automatic unconfigure();
     mode_convert  = 1'bx;
     random_enable = 1'bx;
+    self_test     = 1'bx;
     threshold     = 'x;
     trim_half     = 4'bx;
     overvoltage   = 4'bx;
+  endtask
+
+  // Reset off the clock edges, configuration lost under it
+  task automatic reset_and_release(input logic convert, input logic random, input logic test);
+    #37ns rst_n = 1'b0;
+    comparator_ready = 1'b0;
+    decision = 1'bx;
+    #20ns unconfigure();
+    repeat (6) @(posedge clk);
+    configure(convert, random, test);
+    repeat (2) @(posedge clk);
+    #5ns rst_n = 1'b1;
+    #1ns comparator_ready = 1'b1;
+    repeat (CYCLES_AFTER) @(posedge clk);
   endtask
 
   initial begin
@@ -109,25 +133,19 @@ module reset_test;
     #1ns rst_n = 1'b0;
     #1ns checking = 1'b1;
     repeat (8) @(posedge clk);
-    configure(1'b0, 1'b1);
+    configure(1'b0, 1'b1, 1'b0);
     repeat (2) @(posedge clk);
     #5ns rst_n = 1'b1;
     #1ns comparator_ready = 1'b1;
     repeat (CYCLES_AFTER) @(posedge clk);
 
     // Conversions, then a reset in the middle of one, off the clock edges
-    configure(1'b1, 1'b1);
+    configure(1'b1, 1'b1, 1'b0);
     repeat (CYCLES_AFTER / 2) @(posedge clk);
-    #37ns rst_n = 1'b0;
-    comparator_ready = 1'b0;
-    decision = 1'bx;
-    #20ns unconfigure();
-    repeat (6) @(posedge clk);
-    configure(1'b1, 1'b0);
-    repeat (2) @(posedge clk);
-    #5ns rst_n = 1'b1;
-    #1ns comparator_ready = 1'b1;
-    repeat (CYCLES_AFTER) @(posedge clk);
+    reset_and_release(1'b1, 1'b0, 1'b1);
+
+    // A test round from that release, then a reset in its middle
+    reset_and_release(1'b0, 1'b1, 1'b1);
 
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);

@@ -3,11 +3,12 @@
 // Real-number model of the analog channel, driven by the same controls as the
 // transistors. The selected rail is divided by its ratio, shifted by the
 // front end's input offset, and tracked on the bottom plates; the top plate's
-// charge is fixed when reset_top falls, and kT/C noise is drawn then. With
-// the drivers on, the top plate moves by charge sharing, and each rise of
-// latch_clk compares replica against top with the comparator's offset and
-// noise. The numbers come from one parameter set, a
-// file of "name value" lines named by +parameters=PATH.
+// charge is fixed when reset_top falls, and kT/C noise is drawn then. In a
+// test round the drivers hold a pattern on the plates instead, and that
+// pattern's charge is held. With the drivers on, the top plate moves by
+// charge sharing, and each rise of latch_clk compares replica against top
+// with the comparator's offset and noise. The numbers come from one
+// parameter set, a file of "name value" lines named by +parameters=PATH.
 module monitor_channel (
     input  real        rail0,
     input  real        rail1,
@@ -179,11 +180,13 @@ module monitor_channel (
   end
 
   // Sample instant: the top plate's charge is fixed while the bottom plates
-  // track. The edge out of an unknown level at reset is no sample.
+  // track, or while the drivers hold a test pattern on them. The edge out of
+  // an unknown level at reset is no sample.
   always @(reset_top) begin
     if (reset_top === 1'b0 && reset_top_before === 1'b1) begin
-      if (!track) $display("model: %t: reset_top fell with track low", $realtime);
-      sampled       = vin;
+      if (track === dac_drive)
+        $display("model: %t: reset_top fell with track %b and dac_drive %b", $realtime, track, dac_drive);
+      sampled       = dac_drive ? dac_output(dac_bits, dac_trim) : vin;
       top_noise     = noiseless ? 0.0 : top_sigma * normal();
       replica_noise = noiseless ? 0.0 : replica_sigma * normal();
     end

@@ -35,6 +35,12 @@ module monitor_loop (
   logic       latch_clk;
   logic       decision;
 
+  // No test round in the model benches
+  logic       self_test = 1'b0;
+  logic       code_test;
+  logic       test_busy;
+  logic       test_fail;
+
   monitor_ctrl controller (.*);
 
   monitor_channel channel (.*);

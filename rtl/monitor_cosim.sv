@@ -5,9 +5,10 @@
 // significant bit first. No vector is wider than 32 bits, because ngspice's
 // shim sets and reads port bits with a 32-bit shift.
 module monitor_cosim (
-    input  logic [8:0]  control,
+    input  logic [9:0]  control,
     input  logic [31:0] thresholds,
-    output logic [31:0] outputs
+    output logic [31:0] outputs,
+    output logic [2:0]  test_status
 );
 
   logic [3:0] sel;
@@ -22,12 +23,13 @@ module monitor_cosim (
   logic [1:0] code_channel;
   logic       valid;
 
-  // The vectors have no spare bit, and the analog benches judge the raw
+  // The outputs vector has no spare bit, and the analog benches judge the raw
   // decisions, so the polarity is tied and the flags stay inside.
   monitor_ctrl controller (
-      .clk          (control[8]),
-      .rst_n        (control[7]),
-      .decision     (control[6]),
+      .clk          (control[9]),
+      .rst_n        (control[8]),
+      .decision     (control[7]),
+      .self_test    (control[6]),
       .mode_convert (control[5]),
       .random_enable(control[4]),
       .trim_half    (control[3:0]),
@@ -46,8 +48,11 @@ module monitor_cosim (
       .above        (above),
       .code         (code),
       .code_channel (code_channel),
+      .code_test    (test_status[0]),
       .valid        (valid),
-      .flag         ()
+      .flag         (),
+      .test_busy    (test_status[2]),
+      .test_fail    (test_status[1])
   );
 
   // sel0 comes first in the node list

@@ -9,7 +9,10 @@
 // edge where the sequence needs it, all other outputs on the rising edge.
 // The mode, threshold, trim and polarity inputs are registered when a channel
 // starts, and each decision reaches its channel's flag through a deglitch that
-// needs eight equal decisions against the flag to move it.
+// needs eight equal decisions against the flag to move it. A rise of self_test
+// puts a test round of ten conversions between two channels: the drivers make
+// the charge while the top plate is reset, the sampling gates stay shut, and
+// the flags and deglitch counts hold until the channels resume.
 module monitor_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,6 +24,7 @@ module monitor_ctrl (
     input  logic [7:0] threshold3,
     input  logic [3:0] trim_half,
     input  logic [3:0] overvoltage,
+    input  logic       self_test,
     input  logic       decision,
     output logic [3:0] sel,
     output logic       track,
@@ -32,8 +36,11 @@ module monitor_ctrl (
     output logic [3:0] above,
     output logic [7:0] code,
     output logic [1:0] code_channel,
+    output logic       code_test,
     output logic       valid,
-    output logic [3:0] flag
+    output logic [3:0] flag,
+    output logic       test_busy,
+    output logic       test_fail
 );
 
   typedef enum logic [1:0] {
@@ -45,6 +52,8 @@ module monitor_ctrl (
 
   localparam logic [9:0] LFSR_SEED = 10'b10_1101_1001;
   localparam logic [2:0] DEGLITCH_LAST = 3'd7;
+  localparam logic [3:0] TEST_LAST = 4'd9;
+  localparam logic [3:0] TEST_COMPARE = 4'd7;
 
   state_t     state;
   logic [3:0] wait_count;
@@ -70,6 +79,45 @@ module monitor_ctrl (
   logic       out_of_range;
   logic [3:0] polarity;
   logic [2:0] disagree_count[4];
+  logic       channel_started;
+  logic       self_test_before;
+  logic       self_test_rise;
+  logic       test_request;
+  logic       test_begin;
+  logic       test_more;
+  logic       test_launch;
+  logic [3:0] test_step;
+  logic [3:0] launched_step;
+  logic [7:0] first_trial;
+  logic       test_pass;
+
+  // Test round
+  // Steps 0 to 6 check the carry of bit 7 down to bit 1: that bit alone is
+  // charged, and bits below it must all come out set, one unit of margin at
+  // the last trial. Step 7 compares bit 0 alone against code 0. Steps 8 and 9
+  // convert two complementary patterns held half a unit above their codes, so
+  // a stuck comparator or SAR bit moves one of them by more than a code.
+  function automatic logic [7:0] test_pattern(input logic [3:0] step);
+    case (step)
+      TEST_COMPARE: return 8'h01;
+      4'd8:         return 8'h55;
+      4'd9:         return 8'hAA;
+      default:      return 8'h80 >> step;
+    endcase
+  endfunction
+
+  function automatic logic [7:0] test_first_trial(input logic [3:0] step);
+    return (step > TEST_COMPARE) ? 8'h80 : 8'h40 >> step;
+  endfunction
+
+  function automatic logic test_verdict(input logic [3:0] step, input logic [7:0] result,
+                                        input logic compared);
+    logic [7:0] pattern;
+    pattern = test_pattern(step);
+    if (step < TEST_COMPARE) return result == pattern - 8'd1;
+    if (step == TEST_COMPARE) return compared;
+    return (result == pattern) || (result == pattern - 8'd1) || (result == pattern + 8'd1);
+  endfunction
 
   // LFSR 1 + x^3 + x^10
   always_ff @(posedge clk or negedge rst_n) begin
@@ -77,7 +125,7 @@ module monitor_ctrl (
     else lfsr <= {lfsr[8:0], lfsr[9] ^ lfsr[2]};
   end
 
-  assign next_channel = (state == IDLE) ? 2'd0 : channel + 2'd1;
+  assign next_channel = channel_started ? channel + 2'd1 : 2'd0;
 
   always_comb begin
     case (next_channel)
@@ -92,6 +140,39 @@ module monitor_ctrl (
   assign finish    = (state == DECIDE) && (!converting || trial[0]);
   assign start     = (state == IDLE) || finish;
 
+  // A rise of self_test during a round is ignored; one pending before the
+  // round starts is served once.
+  assign self_test_rise = self_test && !self_test_before;
+  assign test_begin     = start && !test_busy && (test_request || self_test_rise);
+  assign test_more      = start && test_busy && (test_step != TEST_LAST);
+  assign test_launch    = test_begin || test_more;
+  assign launched_step  = test_begin ? 4'd0 : test_step + 4'd1;
+  assign first_trial    = test_busy ? test_first_trial(test_step) : 8'b1000_0000;
+  assign test_pass      = test_verdict(test_step, bits_next, decision);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      self_test_before <= 1'b0;
+      test_request     <= 1'b0;
+      test_busy        <= 1'b0;
+      test_step        <= '0;
+      test_fail        <= 1'b0;
+    end else begin
+      self_test_before <= self_test;
+      if (test_begin) test_request <= 1'b0;
+      else if (self_test_rise && !test_busy) test_request <= 1'b1;
+      if (test_begin) begin
+        test_busy <= 1'b1;
+        test_step <= '0;
+        test_fail <= 1'b0;
+      end else begin
+        if (test_more) test_step <= launched_step;
+        if (finish && test_busy && !test_pass) test_fail <= 1'b1;
+        if (finish && test_busy && test_step == TEST_LAST) test_busy <= 1'b0;
+      end
+    end
+  end
+
   // Channel decision, from the last trial's code when converting
   assign channel_above = converting ? (bits_next >= channel_threshold) : decision;
   assign out_of_range  = (channel_above == channel_overvoltage);
@@ -103,6 +184,10 @@ module monitor_ctrl (
       channel_threshold   <= '0;
       channel_trim        <= 1'b0;
       channel_overvoltage <= 1'b0;
+    end else if (test_launch) begin
+      converting        <= launched_step != TEST_COMPARE;
+      channel_threshold <= '0;
+      channel_trim      <= 1'b0;
     end else if (start) begin
       converting          <= mode_convert;
       channel_threshold   <= threshold_next;
@@ -128,7 +213,9 @@ module monitor_ctrl (
       above        <= '0;
       code         <= '0;
       code_channel <= '0;
+      code_test    <= 1'b0;
       valid        <= 1'b0;
+      channel_started <= 1'b0;
     end else begin
       valid <= 1'b0;
       case (state)
@@ -145,9 +232,9 @@ module monitor_ctrl (
           sel_rise   <= '0;
           track_rise <= 1'b0;
           dac_drive  <= 1'b1;
-          dac_bits   <= converting ? 8'b1000_0000 : channel_threshold;
+          dac_bits   <= converting ? first_trial : channel_threshold;
           dac_trim   <= channel_trim;
-          trial      <= 8'b1000_0000;
+          trial      <= first_trial;
           latch_arm  <= 1'b1;
         end
         DECIDE: begin
@@ -156,13 +243,14 @@ module monitor_ctrl (
             trial    <= trial >> 1;
           end
           if (!converting) begin
-            code <= dac_bits;
+            code <= test_busy ? {7'b0, decision} : dac_bits;
           end else if (trial[0]) begin
             code <= bits_next;
           end
           if (finish) begin
-            above[channel] <= channel_above;
-            code_channel   <= channel;
+            if (!test_busy) above[channel] <= channel_above;
+            code_channel   <= test_busy ? 2'd0 : channel;
+            code_test      <= test_busy;
             valid          <= 1'b1;
             dac_drive      <= 1'b0;
             latch_arm      <= 1'b0;
@@ -171,14 +259,26 @@ module monitor_ctrl (
         default: ;
       endcase
 
-      // Channel start: select, track and reset the top plate at once
-      if (start) begin
+      // Test step start: the drivers put the pattern on the plates while the
+      // top plate is reset, with the sampling gates shut
+      if (test_launch) begin
         state      <= SAMPLE;
-        channel    <= next_channel;
-        wait_count <= (random_enable ? {1'b0, lfsr[2:0]} : 4'd0) + 4'd1;
-        sel_rise   <= 4'b0001 << next_channel;
-        track_rise <= 1'b1;
+        wait_count <= 4'd1;
         reset_top  <= 1'b1;
+        dac_drive  <= 1'b1;
+        dac_bits   <= test_pattern(launched_step);
+        dac_trim   <= launched_step > TEST_COMPARE;
+        latch_arm  <= 1'b0;
+
+      // Channel start: select, track and reset the top plate at once
+      end else if (start) begin
+        state           <= SAMPLE;
+        channel         <= next_channel;
+        channel_started <= 1'b1;
+        wait_count      <= (random_enable ? {1'b0, lfsr[2:0]} : 4'd0) + 4'd1;
+        sel_rise        <= 4'b0001 << next_channel;
+        track_rise      <= 1'b1;
+        reset_top       <= 1'b1;
       end
     end
   end
@@ -192,7 +292,7 @@ module monitor_ctrl (
       flag     <= '1;
       polarity <= '0;
       for (int index = 0; index < 4; index++) disagree_count[index] <= '0;
-    end else if (finish) begin
+    end else if (finish && !test_busy) begin
       polarity[channel] <= channel_overvoltage;
       if (out_of_range == flag[channel]) begin
         disagree_count[channel] <= '0;
