@@ -8,7 +8,17 @@
 + trim3 trim2 trim1 trim0
 + sel0 sel1 sel2 sel3 track reset_top dac_drive bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half latch_clk
 + above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1 code_channel0 valid
-+ self_test test_busy test_fail code_test vdd_logic vss
++ self_test test_busy test_fail code_test
++ window3 window2 window1 window0 trim_high3 trim_high2 trim_high1 trim_high0 hysteresis2
++ hysteresis1 hysteresis0
++ threshold_high0_7 threshold_high0_6 threshold_high0_5 threshold_high0_4 threshold_high0_3
++ threshold_high0_2 threshold_high0_1 threshold_high0_0 threshold_high1_7 threshold_high1_6
++ threshold_high1_5 threshold_high1_4 threshold_high1_3 threshold_high1_2 threshold_high1_1
++ threshold_high1_0 threshold_high2_7 threshold_high2_6 threshold_high2_5 threshold_high2_4
++ threshold_high2_3 threshold_high2_2 threshold_high2_1 threshold_high2_0 threshold_high3_7
++ threshold_high3_6 threshold_high3_5 threshold_high3_4 threshold_high3_3 threshold_high3_2
++ threshold_high3_1 threshold_high3_0
++ above_high3 above_high2 above_high1 above_high0 vdd_logic vss
 
 * receivers, each loaded like a standard-cell input
 Xload_clk clk vss cparasitic c=3f
@@ -18,20 +28,56 @@ Xload_self_test self_test vss cparasitic c=3f
 Areceive [clk rst_n decision self_test] [clk_d rst_n_d decision_d self_test_d] receiver
 .model receiver adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 
-* Sequencer. Its inputs follow the model's ports, the 10-bit control vector
-* before the thresholds, and its outputs the test status before the rest.
-* Another d_cosim instance in the same run needs an irreversible value other
-* than 1.
+* window settings and overvoltage codes, static levels of 0 or 1 V
+Aconfigure [
++ window3 window2 window1 window0 trim_high3 trim_high2 trim_high1 trim_high0 hysteresis2
++ hysteresis1 hysteresis0
++ threshold_high0_7 threshold_high0_6 threshold_high0_5 threshold_high0_4 threshold_high0_3
++ threshold_high0_2 threshold_high0_1 threshold_high0_0 threshold_high1_7 threshold_high1_6
++ threshold_high1_5 threshold_high1_4 threshold_high1_3 threshold_high1_2 threshold_high1_1
++ threshold_high1_0 threshold_high2_7 threshold_high2_6 threshold_high2_5 threshold_high2_4
++ threshold_high2_3 threshold_high2_2 threshold_high2_1 threshold_high2_0 threshold_high3_7
++ threshold_high3_6 threshold_high3_5 threshold_high3_4 threshold_high3_3 threshold_high3_2
++ threshold_high3_1 threshold_high3_0
++ ] [
++ window3_d window2_d window1_d window0_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
++ hysteresis2_d hysteresis1_d hysteresis0_d
++ threshold_high0_7_d threshold_high0_6_d threshold_high0_5_d threshold_high0_4_d
++ threshold_high0_3_d threshold_high0_2_d threshold_high0_1_d threshold_high0_0_d
++ threshold_high1_7_d threshold_high1_6_d threshold_high1_5_d threshold_high1_4_d
++ threshold_high1_3_d threshold_high1_2_d threshold_high1_1_d threshold_high1_0_d
++ threshold_high2_7_d threshold_high2_6_d threshold_high2_5_d threshold_high2_4_d
++ threshold_high2_3_d threshold_high2_2_d threshold_high2_1_d threshold_high2_0_d
++ threshold_high3_7_d threshold_high3_6_d threshold_high3_5_d threshold_high3_4_d
++ threshold_high3_3_d threshold_high3_2_d threshold_high3_1_d threshold_high3_0_d
++ ] configuration
+.model configuration adc_bridge (in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
+
+* Sequencer. Its inputs follow the model's ports, the 21-bit control vector
+* before the thresholds and the overvoltage codes, and its outputs the 7-bit
+* status before the rest. Another d_cosim instance in the same run needs an
+* irreversible value other than 1.
 Asequencer [
-+ clk_d rst_n_d decision_d self_test_d mode_convert random_enable trim3 trim2 trim1 trim0 threshold0_7
++ clk_d rst_n_d decision_d self_test_d mode_convert random_enable trim3 trim2 trim1 trim0
++ window3_d window2_d window1_d window0_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
++ hysteresis2_d hysteresis1_d hysteresis0_d
++ threshold0_7
 + threshold0_6 threshold0_5 threshold0_4 threshold0_3 threshold0_2 threshold0_1 threshold0_0
 + threshold1_7 threshold1_6 threshold1_5 threshold1_4 threshold1_3 threshold1_2 threshold1_1
 + threshold1_0 threshold2_7 threshold2_6 threshold2_5 threshold2_4 threshold2_3 threshold2_2
 + threshold2_1 threshold2_0 threshold3_7 threshold3_6 threshold3_5 threshold3_4 threshold3_3
 + threshold3_2 threshold3_1 threshold3_0
++ threshold_high0_7_d threshold_high0_6_d threshold_high0_5_d threshold_high0_4_d
++ threshold_high0_3_d threshold_high0_2_d threshold_high0_1_d threshold_high0_0_d
++ threshold_high1_7_d threshold_high1_6_d threshold_high1_5_d threshold_high1_4_d
++ threshold_high1_3_d threshold_high1_2_d threshold_high1_1_d threshold_high1_0_d
++ threshold_high2_7_d threshold_high2_6_d threshold_high2_5_d threshold_high2_4_d
++ threshold_high2_3_d threshold_high2_2_d threshold_high2_1_d threshold_high2_0_d
++ threshold_high3_7_d threshold_high3_6_d threshold_high3_5_d threshold_high3_4_d
++ threshold_high3_3_d threshold_high3_2_d threshold_high3_1_d threshold_high3_0_d
 + ]
 + [
-+ test_busy_d test_fail_d code_test_d
++ above_high3_d above_high2_d above_high1_d above_high0_d test_busy_d test_fail_d code_test_d
 + sel0_d sel1_d sel2_d sel3_d track_d reset_top_d dac_drive_d bit7_d bit6_d bit5_d bit4_d bit3_d
 + bit2_d bit1_d bit0_d trim_half_d latch_clk_d above3_d above2_d above1_d above0_d code7_d code6_d
 + code5_d code4_d code3_d code2_d code1_d code0_d code_channel1_d code_channel0_d valid_d
@@ -71,10 +117,11 @@ Xbuffer_latch_clk latch_clk latch_clk_a vdd_logic vss sg13g2_buf_1
 Astatus [
 + above3_d above2_d above1_d above0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + code_channel1_d code_channel0_d valid_d test_busy_d test_fail_d code_test_d
++ above_high3_d above_high2_d above_high1_d above_high0_d
 + ]
 + [
 + above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1
-+ code_channel0 valid test_busy test_fail code_test
++ code_channel0 valid test_busy test_fail code_test above_high3 above_high2 above_high1 above_high0
 + ] status
 .model status dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=0.2n t_fall=0.2n)
 .ends controller

@@ -20,6 +20,10 @@ module logic_bench;
   logic [3:0] trim_half = 4'b0000;
   logic [3:0] overvoltage = 4'b0000;
   logic       self_test = 1'b0;
+  logic [3:0] window = 4'b0000;
+  logic [7:0] threshold_high[4] = '{8'd0, 8'd0, 8'd0, 8'd0};
+  logic [3:0] trim_high = 4'b0000;
+  logic [2:0] hysteresis = 3'd0;
   real        rail[4];
   real        ratio[4];
 
@@ -32,11 +36,14 @@ module logic_bench;
   logic       dac_trim;
   logic       latch_clk;
   logic [3:0] above;
+  logic [3:0] above_high;
   logic [7:0] code;
   logic [1:0] code_channel;
   logic       code_test;
   logic       valid;
   logic [3:0] flag;
+  logic [3:0] under;
+  logic [3:0] over;
   logic       test_busy;
   logic       test_fail;
   logic       decision;
@@ -117,6 +124,13 @@ module logic_bench;
       .threshold3   (threshold[3]),
       .trim_half    (trim_half),
       .overvoltage  (overvoltage),
+      .window       (window),
+      .threshold_high0(threshold_high[0]),
+      .threshold_high1(threshold_high[1]),
+      .threshold_high2(threshold_high[2]),
+      .threshold_high3(threshold_high[3]),
+      .trim_high    (trim_high),
+      .hysteresis   (hysteresis),
       .self_test    (self_test),
       .decision     (decision),
       .sel          (sel),
@@ -127,11 +141,14 @@ module logic_bench;
       .dac_trim     (dac_trim),
       .latch_clk    (latch_clk),
       .above        (above),
+      .above_high   (above_high),
       .code         (code),
       .code_channel (code_channel),
       .code_test    (code_test),
       .valid        (valid),
       .flag         (flag),
+      .under        (under),
+      .over         (over),
       .test_busy    (test_busy),
       .test_fail    (test_fail)
   );

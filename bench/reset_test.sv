@@ -15,6 +15,10 @@ module reset_test;
   logic [3:0] trim_half = 4'bx;
   logic [3:0] overvoltage = 4'bx;
   logic       self_test = 1'bx;
+  logic [3:0] window = 4'bx;
+  logic [3:0][7:0] threshold_high = 'x;
+  logic [3:0] trim_high = 4'bx;
+  logic [2:0] hysteresis = 3'bx;
   logic       decision = 1'bx;
 
   logic [3:0] sel;
@@ -25,11 +29,14 @@ module reset_test;
   logic       dac_trim;
   logic       latch_clk;
   logic [3:0] above;
+  logic [3:0] above_high;
   logic [7:0] code;
   logic [1:0] code_channel;
   logic       code_test;
   logic       valid;
   logic [3:0] flag;
+  logic [3:0] under;
+  logic [3:0] over;
   logic       test_busy;
   logic       test_fail;
 
@@ -50,6 +57,13 @@ module reset_test;
       .threshold3   (threshold[3]),
       .trim_half    (trim_half),
       .overvoltage  (overvoltage),
+      .window       (window),
+      .threshold_high0(threshold_high[0]),
+      .threshold_high1(threshold_high[1]),
+      .threshold_high2(threshold_high[2]),
+      .threshold_high3(threshold_high[3]),
+      .trim_high    (trim_high),
+      .hysteresis   (hysteresis),
       .self_test    (self_test),
       .decision     (decision),
       .sel          (sel),
@@ -60,11 +74,14 @@ module reset_test;
       .dac_trim     (dac_trim),
       .latch_clk    (latch_clk),
       .above        (above),
+      .above_high   (above_high),
       .code         (code),
       .code_channel (code_channel),
       .code_test    (code_test),
       .valid        (valid),
       .flag         (flag),
+      .under        (under),
+      .over         (over),
       .test_busy    (test_busy),
       .test_fail    (test_fail)
   );
@@ -81,9 +98,9 @@ module reset_test;
   // Output check, every 10 ns while checking
   always #10ns begin
     if (checking) begin
-      logic [38:0] outputs;
-      outputs = {sel, track, reset_top, dac_drive, dac_bits, dac_trim, latch_clk, above, code,
-                 code_channel, code_test, valid, flag, test_busy, test_fail};
+      logic [50:0] outputs;
+      outputs = {sel, track, reset_top, dac_drive, dac_bits, dac_trim, latch_clk, above, above_high, code,
+                 code_channel, code_test, valid, flag, under, over, test_busy, test_fail};
       checks++;
       for (int index = 0; index < $bits(outputs); index++) begin
         if ($isunknown(outputs[index])) begin
@@ -103,6 +120,10 @@ module reset_test;
     threshold     = {8'd1, 8'd200, 8'd111, 8'd30};
     trim_half     = 4'b0101;
     overvoltage   = 4'b1100;
+    window        = 4'b0110;
+    threshold_high = {8'd9, 8'd220, 8'd140, 8'd90};
+    trim_high     = 4'b0011;
+    hysteresis    = 3'd3;
   endtask
 
   task automatic unconfigure();
@@ -112,6 +133,10 @@ module reset_test;
     threshold     = 'x;
     trim_half     = 4'bx;
     overvoltage   = 4'bx;
+    window        = 4'bx;
+    threshold_high = 'x;
+    trim_high     = 4'bx;
+    hysteresis    = 3'bx;
   endtask
 
   // Reset off the clock edges, configuration lost under it

@@ -35,11 +35,21 @@ module monitor_loop (
   logic       latch_clk;
   logic       decision;
 
-  // No test round in the model benches
+  // No test round and no window mode in the model benches
   logic       self_test = 1'b0;
   logic       code_test;
   logic       test_busy;
   logic       test_fail;
+  logic [3:0] window = 4'b0000;
+  logic [7:0] threshold_high0 = 8'd0;
+  logic [7:0] threshold_high1 = 8'd0;
+  logic [7:0] threshold_high2 = 8'd0;
+  logic [7:0] threshold_high3 = 8'd0;
+  logic [3:0] trim_high = 4'b0000;
+  logic [2:0] hysteresis = 3'd0;
+  logic [3:0] above_high;
+  logic [3:0] under;
+  logic [3:0] over;
 
   monitor_ctrl controller (.*);
 

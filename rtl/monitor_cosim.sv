@@ -5,10 +5,11 @@
 // significant bit first. No vector is wider than 32 bits, because ngspice's
 // shim sets and reads port bits with a 32-bit shift.
 module monitor_cosim (
-    input  logic [9:0]  control,
+    input  logic [20:0] control,
     input  logic [31:0] thresholds,
+    input  logic [31:0] thresholds_high,
     output logic [31:0] outputs,
-    output logic [2:0]  test_status
+    output logic [6:0]  status
 );
 
   logic [3:0] sel;
@@ -23,17 +24,24 @@ module monitor_cosim (
   logic [1:0] code_channel;
   logic       valid;
 
-  // The outputs vector has no spare bit, and the analog benches judge the raw
-  // decisions, so the polarity is tied and the flags stay inside.
+  // The analog benches judge the raw decisions, so the polarity is tied and
+  // the flags stay inside.
   monitor_ctrl controller (
-      .clk          (control[9]),
-      .rst_n        (control[8]),
-      .decision     (control[7]),
-      .self_test    (control[6]),
-      .mode_convert (control[5]),
-      .random_enable(control[4]),
-      .trim_half    (control[3:0]),
+      .clk          (control[20]),
+      .rst_n        (control[19]),
+      .decision     (control[18]),
+      .self_test    (control[17]),
+      .mode_convert (control[16]),
+      .random_enable(control[15]),
+      .trim_half    (control[14:11]),
+      .window       (control[10:7]),
+      .trim_high    (control[6:3]),
+      .hysteresis   (control[2:0]),
       .overvoltage  (4'b0000),
+      .threshold_high0(thresholds_high[31:24]),
+      .threshold_high1(thresholds_high[23:16]),
+      .threshold_high2(thresholds_high[15:8]),
+      .threshold_high3(thresholds_high[7:0]),
       .threshold0   (thresholds[31:24]),
       .threshold1   (thresholds[23:16]),
       .threshold2   (thresholds[15:8]),
@@ -46,13 +54,16 @@ module monitor_cosim (
       .dac_trim     (dac_trim),
       .latch_clk    (latch_clk),
       .above        (above),
+      .above_high   (status[6:3]),
       .code         (code),
       .code_channel (code_channel),
-      .code_test    (test_status[0]),
+      .code_test    (status[0]),
       .valid        (valid),
       .flag         (),
-      .test_busy    (test_status[2]),
-      .test_fail    (test_status[1])
+      .under        (),
+      .over         (),
+      .test_busy    (status[2]),
+      .test_fail    (status[1])
   );
 
   // sel0 comes first in the node list

@@ -12,7 +12,10 @@
 // needs eight equal decisions against the flag to move it. A rise of self_test
 // puts a test round of ten conversions between two channels: the drivers make
 // the charge while the top plate is reset, the sampling gates stay shut, and
-// the flags and deglitch counts hold until the channels resume.
+// the flags and deglitch counts hold until the channels resume. A channel in
+// window mode makes a second compare on the same held sample one cycle later,
+// against its overvoltage code, and the undervoltage and overvoltage codes
+// move into the window by the hysteresis while their flags are set.
 module monitor_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,6 +27,13 @@ module monitor_ctrl (
     input  logic [7:0] threshold3,
     input  logic [3:0] trim_half,
     input  logic [3:0] overvoltage,
+    input  logic [3:0] window,
+    input  logic [7:0] threshold_high0,
+    input  logic [7:0] threshold_high1,
+    input  logic [7:0] threshold_high2,
+    input  logic [7:0] threshold_high3,
+    input  logic [3:0] trim_high,
+    input  logic [2:0] hysteresis,
     input  logic       self_test,
     input  logic       decision,
     output logic [3:0] sel,
@@ -34,11 +44,14 @@ module monitor_ctrl (
     output logic       dac_trim,
     output logic       latch_clk,
     output logic [3:0] above,
+    output logic [3:0] above_high,
     output logic [7:0] code,
     output logic [1:0] code_channel,
     output logic       code_test,
     output logic       valid,
     output logic [3:0] flag,
+    output logic [3:0] under,
+    output logic [3:0] over,
     output logic       test_busy,
     output logic       test_fail
 );
@@ -72,6 +85,20 @@ module monitor_ctrl (
   logic [7:0] channel_threshold;
   logic       channel_trim;
   logic       channel_overvoltage;
+  logic       channel_window;
+  logic [7:0] threshold_high_next;
+  logic [7:0] channel_threshold_high;
+  logic       channel_trim_high;
+  logic       window_second;
+  logic       first_decision;
+  logic [7:0] first_code;
+  logic       first_trim;
+  logic       decision_under;
+  logic       decision_over;
+  logic       under_next;
+  logic       over_next;
+  logic [2:0] under_count[4];
+  logic [2:0] over_count[4];
   logic [7:0] bits_next;
   logic       start;
   logic       finish;
@@ -125,19 +152,59 @@ module monitor_ctrl (
     else lfsr <= {lfsr[8:0], lfsr[9] ^ lfsr[2]};
   end
 
+  // Window codes moved by the hysteresis
+  // A set flag's code moves into the window, saturating at the ends of the
+  // range. Neither moved code passes the window's middle, so the moved
+  // undervoltage code stays below the moved overvoltage code and a rail
+  // between two close codes can clear both flags.
+  function automatic logic [7:0] moved_under(input logic [7:0] low, input logic [7:0] high,
+                                             input logic [2:0] steps, input logic set);
+    logic [8:0] raised;
+    logic [8:0] middle;
+    raised = {1'b0, low} + {6'b0, steps};
+    middle = ({1'b0, low} + high) >> 1;
+    if (!set) return low;
+    if (raised > 9'd255) raised = 9'd255;
+    if (low < high && raised > middle) raised = middle;
+    return raised[7:0];
+  endfunction
+
+  function automatic logic [7:0] moved_over(input logic [7:0] low, input logic [7:0] high,
+                                            input logic [2:0] steps, input logic set);
+    logic [8:0] lowered;
+    logic [8:0] middle;
+    lowered = (high >= {5'b0, steps}) ? {1'b0, high} - {6'b0, steps} : 9'd0;
+    middle  = ({1'b0, low} + high) >> 1;
+    if (!set) return high;
+    if (low < high && lowered <= middle) lowered = middle + 9'd1;
+    return lowered[7:0];
+  endfunction
+
   assign next_channel = channel_started ? channel + 2'd1 : 2'd0;
 
   always_comb begin
     case (next_channel)
-      2'd0: threshold_next = threshold0;
-      2'd1: threshold_next = threshold1;
-      2'd2: threshold_next = threshold2;
-      default: threshold_next = threshold3;
+      2'd0: begin
+        threshold_next      = threshold0;
+        threshold_high_next = threshold_high0;
+      end
+      2'd1: begin
+        threshold_next      = threshold1;
+        threshold_high_next = threshold_high1;
+      end
+      2'd2: begin
+        threshold_next      = threshold2;
+        threshold_high_next = threshold_high2;
+      end
+      default: begin
+        threshold_next      = threshold3;
+        threshold_high_next = threshold_high3;
+      end
     endcase
   end
 
   assign bits_next = (decision ? dac_bits : dac_bits & ~trial) | (trial >> 1);
-  assign finish    = (state == DECIDE) && (!converting || trial[0]);
+  assign finish    = (state == DECIDE) && (converting ? trial[0] : (!channel_window || window_second));
   assign start     = (state == IDLE) || finish;
 
   // A rise of self_test during a round is ignored; one pending before the
@@ -177,22 +244,49 @@ module monitor_ctrl (
   assign channel_above = converting ? (bits_next >= channel_threshold) : decision;
   assign out_of_range  = (channel_above == channel_overvoltage);
 
+  // Window decisions. The first compare is against the code that the
+  // channel's overvoltage pin names, so that decision keeps its 400 ns.
+  assign first_code     = (channel_window && channel_overvoltage) ? channel_threshold_high : channel_threshold;
+  assign first_trim     = (channel_window && channel_overvoltage) ? channel_trim_high : channel_trim;
+  assign decision_under = converting ? (bits_next >= channel_threshold)
+                                     : (channel_overvoltage ? decision : first_decision);
+  assign decision_over  = converting ? (bits_next >= channel_threshold_high)
+                                     : (channel_overvoltage ? first_decision : decision);
+  assign under_next = (decision_under == under[channel] && under_count[channel] == DEGLITCH_LAST)
+                      ? !decision_under : under[channel];
+  assign over_next  = (decision_over != over[channel] && over_count[channel] == DEGLITCH_LAST)
+                      ? decision_over : over[channel];
+
   // Channel settings, held from the channel's start to its last decision
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      converting          <= 1'b0;
-      channel_threshold   <= '0;
-      channel_trim        <= 1'b0;
-      channel_overvoltage <= 1'b0;
+      converting             <= 1'b0;
+      channel_threshold      <= '0;
+      channel_trim           <= 1'b0;
+      channel_overvoltage    <= 1'b0;
+      channel_window         <= 1'b0;
+      channel_threshold_high <= '0;
+      channel_trim_high      <= 1'b0;
     end else if (test_launch) begin
       converting        <= launched_step != TEST_COMPARE;
       channel_threshold <= '0;
       channel_trim      <= 1'b0;
+      channel_window    <= 1'b0;
     end else if (start) begin
       converting          <= mode_convert;
-      channel_threshold   <= threshold_next;
       channel_trim        <= trim_half[next_channel];
       channel_overvoltage <= overvoltage[next_channel];
+      channel_window      <= window[next_channel];
+      channel_trim_high   <= trim_high[next_channel];
+      if (window[next_channel]) begin
+        channel_threshold      <= moved_under(threshold_next, threshold_high_next, hysteresis,
+                                              under[next_channel]);
+        channel_threshold_high <= moved_over(threshold_next, threshold_high_next, hysteresis,
+                                             over[next_channel]);
+      end else begin
+        channel_threshold      <= threshold_next;
+        channel_threshold_high <= threshold_high_next;
+      end
     end
   end
 
@@ -211,6 +305,9 @@ module monitor_ctrl (
       dac_trim     <= 1'b0;
       latch_arm    <= 1'b0;
       above        <= '0;
+      above_high   <= '0;
+      window_second  <= 1'b0;
+      first_decision <= 1'b0;
       code         <= '0;
       code_channel <= '0;
       code_test    <= 1'b0;
@@ -232,15 +329,24 @@ module monitor_ctrl (
           sel_rise   <= '0;
           track_rise <= 1'b0;
           dac_drive  <= 1'b1;
-          dac_bits   <= converting ? first_trial : channel_threshold;
-          dac_trim   <= channel_trim;
+          dac_bits   <= converting ? first_trial : first_code;
+          dac_trim   <= first_trim;
           trial      <= first_trial;
           latch_arm  <= 1'b1;
+          window_second <= 1'b0;
         end
         DECIDE: begin
           if (converting) begin
             dac_bits <= bits_next;
             trial    <= trial >> 1;
+          end
+
+          // Second compare of a window channel on the same held sample
+          if (!converting && channel_window && !window_second) begin
+            window_second  <= 1'b1;
+            first_decision <= decision;
+            dac_bits       <= channel_overvoltage ? channel_threshold : channel_threshold_high;
+            dac_trim       <= channel_overvoltage ? channel_trim : channel_trim_high;
           end
           if (!converting) begin
             code <= test_busy ? {7'b0, decision} : dac_bits;
@@ -248,7 +354,8 @@ module monitor_ctrl (
             code <= bits_next;
           end
           if (finish) begin
-            if (!test_busy) above[channel] <= channel_above;
+            if (!test_busy) above[channel] <= channel_window ? decision_under : channel_above;
+            if (!test_busy && channel_window) above_high[channel] <= decision_over;
             code_channel   <= test_busy ? 2'd0 : channel;
             code_test      <= test_busy;
             valid          <= 1'b1;
@@ -294,7 +401,10 @@ module monitor_ctrl (
       for (int index = 0; index < 4; index++) disagree_count[index] <= '0;
     end else if (finish && !test_busy) begin
       polarity[channel] <= channel_overvoltage;
-      if (out_of_range == flag[channel]) begin
+      if (channel_window) begin
+        flag[channel]           <= under_next | over_next;
+        disagree_count[channel] <= '0;
+      end else if (out_of_range == flag[channel]) begin
         disagree_count[channel] <= '0;
       end else if (polarity[channel] != channel_overvoltage) begin
         disagree_count[channel] <= 3'd1;
@@ -304,6 +414,26 @@ module monitor_ctrl (
       end else begin
         disagree_count[channel] <= disagree_count[channel] + 3'd1;
       end
+    end
+  end
+
+  // Window deglitch, one count a flag: under follows "below" the moved
+  // undervoltage code, over follows "above" the moved overvoltage code
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      under <= '1;
+      over  <= '1;
+      for (int index = 0; index < 4; index++) begin
+        under_count[index] <= '0;
+        over_count[index]  <= '0;
+      end
+    end else if (finish && !test_busy && channel_window) begin
+      under[channel] <= under_next;
+      over[channel]  <= over_next;
+      under_count[channel] <= (decision_under != under[channel] || under_count[channel] == DEGLITCH_LAST)
+                              ? 3'd0 : under_count[channel] + 3'd1;
+      over_count[channel]  <= (decision_over == over[channel] || over_count[channel] == DEGLITCH_LAST)
+                              ? 3'd0 : over_count[channel] + 3'd1;
     end
   end
 
