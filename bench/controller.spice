@@ -9,7 +9,7 @@
 + sel0 sel1 sel2 sel3 track reset_top dac_drive bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half latch_clk
 + above3 above2 above1 above0 code7 code6 code5 code4 code3 code2 code1 code0 code_channel1 code_channel0 valid
 + self_test test_busy test_fail code_test
-+ window3 window2 window1 window0 trim_high3 trim_high2 trim_high1 trim_high0 hysteresis2
++ overvoltage3 overvoltage2 overvoltage1 overvoltage0 window3 window2 window1 window0 trim_high3 trim_high2 trim_high1 trim_high0 hysteresis2
 + hysteresis1 hysteresis0
 + threshold_high0_7 threshold_high0_6 threshold_high0_5 threshold_high0_4 threshold_high0_3
 + threshold_high0_2 threshold_high0_1 threshold_high0_0 threshold_high1_7 threshold_high1_6
@@ -28,9 +28,9 @@ Xload_self_test self_test vss cparasitic c=3f
 Areceive [clk rst_n decision self_test] [clk_d rst_n_d decision_d self_test_d] receiver
 .model receiver adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 
-* window settings and overvoltage codes, static levels of 0 or 1 V
+* polarity, window settings and overvoltage codes, static levels of 0 or 1 V
 Aconfigure [
-+ window3 window2 window1 window0 trim_high3 trim_high2 trim_high1 trim_high0 hysteresis2
++ overvoltage3 overvoltage2 overvoltage1 overvoltage0 window3 window2 window1 window0 trim_high3 trim_high2 trim_high1 trim_high0 hysteresis2
 + hysteresis1 hysteresis0
 + threshold_high0_7 threshold_high0_6 threshold_high0_5 threshold_high0_4 threshold_high0_3
 + threshold_high0_2 threshold_high0_1 threshold_high0_0 threshold_high1_7 threshold_high1_6
@@ -40,7 +40,7 @@ Aconfigure [
 + threshold_high3_6 threshold_high3_5 threshold_high3_4 threshold_high3_3 threshold_high3_2
 + threshold_high3_1 threshold_high3_0
 + ] [
-+ window3_d window2_d window1_d window0_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
++ overvoltage3_d overvoltage2_d overvoltage1_d overvoltage0_d window3_d window2_d window1_d window0_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
 + hysteresis2_d hysteresis1_d hysteresis0_d
 + threshold_high0_7_d threshold_high0_6_d threshold_high0_5_d threshold_high0_4_d
 + threshold_high0_3_d threshold_high0_2_d threshold_high0_1_d threshold_high0_0_d
@@ -53,13 +53,13 @@ Aconfigure [
 + ] configuration
 .model configuration adc_bridge (in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
 
-* Sequencer. Its inputs follow the model's ports, the 21-bit control vector
+* Sequencer. Its inputs follow the model's ports, the 25-bit control vector
 * before the thresholds and the overvoltage codes, and its outputs the 7-bit
 * status before the rest. Another d_cosim instance in the same run needs an
 * irreversible value other than 1.
 Asequencer [
 + clk_d rst_n_d decision_d self_test_d mode_convert random_enable trim3 trim2 trim1 trim0
-+ window3_d window2_d window1_d window0_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
++ overvoltage3_d overvoltage2_d overvoltage1_d overvoltage0_d window3_d window2_d window1_d window0_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
 + hysteresis2_d hysteresis1_d hysteresis0_d
 + threshold0_7
 + threshold0_6 threshold0_5 threshold0_4 threshold0_3 threshold0_2 threshold0_1 threshold0_0

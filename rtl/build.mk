@@ -6,7 +6,7 @@ cosim: build/monitor_cosim.so build/fast_stimulus.so
 
 # Port layout, inputs then outputs, as the generated headers list it. The
 # generated model sorts ports by width, narrow first.
-monitor_cosim_ports := control,20,0 thresholds,31,0 thresholds_high,31,0 status,6,0 outputs,31,0
+monitor_cosim_ports := control,24,0 thresholds,31,0 thresholds_high,31,0 status,6,0 outputs,31,0
 fast_stimulus_ports := inputs,3,0 settings,8,0 thresholds,31,0
 
 # vlnggen names the library and its object folder after the first argument

@@ -5,7 +5,7 @@
 // significant bit first. No vector is wider than 32 bits, because ngspice's
 // shim sets and reads port bits with a 32-bit shift.
 module monitor_cosim (
-    input  logic [20:0] control,
+    input  logic [24:0] control,
     input  logic [31:0] thresholds,
     input  logic [31:0] thresholds_high,
     output logic [31:0] outputs,
@@ -24,20 +24,19 @@ module monitor_cosim (
   logic [1:0] code_channel;
   logic       valid;
 
-  // The analog benches judge the raw decisions, so the polarity is tied and
-  // the flags stay inside.
+  // The analog benches judge the raw decisions, so the flags stay inside.
   monitor_ctrl controller (
-      .clk          (control[20]),
-      .rst_n        (control[19]),
-      .decision     (control[18]),
-      .self_test    (control[17]),
-      .mode_convert (control[16]),
-      .random_enable(control[15]),
-      .trim_half    (control[14:11]),
+      .clk          (control[24]),
+      .rst_n        (control[23]),
+      .decision     (control[22]),
+      .self_test    (control[21]),
+      .mode_convert (control[20]),
+      .random_enable(control[19]),
+      .trim_half    (control[18:15]),
+      .overvoltage  (control[14:11]),
       .window       (control[10:7]),
       .trim_high    (control[6:3]),
       .hysteresis   (control[2:0]),
-      .overvoltage  (4'b0000),
       .threshold_high0(thresholds_high[31:24]),
       .threshold_high1(thresholds_high[23:16]),
       .threshold_high2(thresholds_high[15:8]),
