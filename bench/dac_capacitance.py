@@ -94,9 +94,9 @@ def measure(header, netlist, directory, name="capacitance"):
         raise CapacitanceError(f"{error}, see {folder / (name + '.log')}") from None
 
 
-def report(capacitances, figures):
+def report(capacitances, figures, prefix=""):
     """Prints the plate capacitances in fF and the figures made from them, as signoff reads them."""
     for name, value in capacitances.items():
-        print(f"{name}_ff = {value * 1e15:.6g}")
+        print(f"{prefix}{name}_ff = {value * 1e15:.6g}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{prefix}{name} = {value:.6g}")

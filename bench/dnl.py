@@ -1,4 +1,9 @@
-"""DNL of the channel model with the DAC capacitances of this mismatch sample."""
+"""DNL of the channel model with the DAC capacitances of this mismatch sample.
+
+The row's weights come from the DAC's schematic, which the bench reads itself.
+The extraction that signoff hands it gives a second figure, the drawn DAC's
+DNL under the same sample, printed under names that begin with drawn_.
+"""
 
 import os
 import sys
@@ -7,8 +12,10 @@ from pathlib import Path
 from bench import dac_capacitance
 from measure import dnl
 from measure import model
+from measure import weights
 
 ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuit" / "dac.spice"
 TYPICAL = ROOT / "model" / "typical.parameters"
 # 0.01 LSB a step over the full scale
 POINTS = 256 * 100 + 1
@@ -59,6 +66,17 @@ def transfer(parameter_path, directory, points=POINTS):
     return output
 
 
+def measure(header, netlist, directory):
+    """The capacitances of one DAC netlist, and the model's DNL and the trim step with them."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    capacitances = dac_capacitance.measure(header, netlist, directory)
+    parameter_path = parameters(TYPICAL, capacitances, directory / "dac.parameters")
+    figures, _ = dnl.judge(dnl.read(transfer(parameter_path, directory)))
+    figures["trim_step_lsb"] = weights.trim_step(capacitances)
+    return capacitances, figures
+
+
 def main():
     try:
         directory = Path(os.environ["SIGNOFF_DIR"])
@@ -68,13 +86,14 @@ def main():
         print(f"dnl: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        capacitances = dac_capacitance.measure(header, netlist, directory)
-        parameter_path = parameters(TYPICAL, capacitances, directory / "dac.parameters")
-        figures, _ = dnl.judge(dnl.read(transfer(parameter_path, directory)))
-    except (dac_capacitance.CapacitanceError, BenchError, dnl.TransferError, OSError) as error:
+        schematic = measure(header, SCHEMATIC, directory)
+        drawn = measure(header, netlist, directory / "drawn")
+    except (dac_capacitance.CapacitanceError, BenchError, dnl.TransferError, weights.WeightsError,
+            OSError) as error:
         print(f"dnl: {error}", file=sys.stderr)
         return 1
-    dac_capacitance.report(capacitances, figures)
+    dac_capacitance.report(*schematic)
+    dac_capacitance.report(*drawn, prefix="drawn_")
     return 0
 
 

@@ -223,7 +223,7 @@ def draw_dnl(run, curves, bound, commit):
     axes.set_ylabel("DNL (LSB)")
     axes.set_title(f"DNL of {len(curves)} mismatch samples overlaid, worst {worst:.3f} LSB", fontsize=9)
     axes.grid(linewidth=0.3)
-    footnote(figure, f"dnl bench: model with the extracted DAC's capacitances of each sample; "
+    footnote(figure, f"dnl bench: model with the schematic DAC's capacitances of each sample; "
              f"{len(curves)} mismatch samples at {', '.join(run.corners)}; 0.01 LSB ramp", commit)
     return save(figure, "dnl.png")
 

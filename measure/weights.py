@@ -4,7 +4,8 @@ The DAC's output at code c is proportional to the sum of the capacitances of
 the bits set in c. The DNL of code c is the step from code c to code c + 1
 over the average step of the whole range, (V(255) - V(0)) / 255, minus 1, for
 codes 0 to 254. The half units and the top plate's load scale every step
-alike, so they do not enter.
+alike, so they do not enter. The trim step is the switched half unit, dummy1,
+over that average step.
 """
 
 import math
@@ -20,19 +21,21 @@ class WeightsError(Exception):
     pass
 
 
+def capacitance(capacitances, name):
+    """One capacitance by name, a positive finite number."""
+    if name not in capacitances:
+        raise WeightsError(f"no value for {name}")
+    value = capacitances[name]
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise WeightsError(f"{name} is {value!r}, not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise WeightsError(f"{name} is {value}")
+    return float(value)
+
+
 def weights(capacitances):
-    """The eight bit capacitances, bit 0 first, each a positive finite number."""
-    found = []
-    for name in NAMES:
-        if name not in capacitances:
-            raise WeightsError(f"no value for {name}")
-        value = capacitances[name]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real):
-            raise WeightsError(f"{name} is {value!r}, not a number")
-        if not math.isfinite(value) or value <= 0:
-            raise WeightsError(f"{name} is {value}")
-        found.append(float(value))
-    return found
+    """The eight bit capacitances, bit 0 first."""
+    return [capacitance(capacitances, name) for name in NAMES]
 
 
 def dnl(capacitances):
@@ -54,3 +57,8 @@ def judge(capacitances):
         "dnl_code": worst,
         "dnl_signed_lsb": values[worst],
     }
+
+
+def trim_step(capacitances):
+    """dummy1 over the average unit of the eight bits, in LSB."""
+    return capacitance(capacitances, "dummy1") / (sum(weights(capacitances)) / (CODES - 1))

@@ -175,14 +175,9 @@ class Parameters(Scratch):
             bench.parameters(CASES / "missing.parameters", self.CAPACITANCES, self.directory / "dac.parameters")
 
 
-class Capacitance(Scratch):
-    """The extraction deck around a stand-in DAC of plain capacitors, in ngspice."""
-
-    # Distinct plates, so that a swapped pair shows; each has a wire load to
-    # ground that the extraction must not count.
-    VALUES = {name: (index + 1) * 1e-13 for index, name in enumerate(dac_capacitance.PLATES)}
-
-    def stand_in(self, skip=None):
+class StandIn(Scratch):
+    def write(self, values, skip=None):
+        """A header and a stand-in DAC of plain capacitors, each plate with a wire load to ground."""
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
         header = self.directory / "header.spice"
         header.write_text(f".lib {kit}/cornerCAP.lib cap_typ\n.param vdd=1.2 vref=0.9 vcm=0.3\n")
@@ -191,12 +186,22 @@ class Capacitance(Scratch):
         lines = [f".subckt dac {ports}"]
         for name, plate in dac_capacitance.PLATES.items():
             if plate != skip:
-                lines.append(f"C{plate} top {plate} {self.VALUES[name]}")
+                lines.append(f"C{plate} top {plate} {values[name]}")
             lines.append(f"Cload{plate} {plate} vss 50f")
         lines += ["Ctop top vss 40f", "Renable enable dac_drive 1k", ".ends dac", ""]
         netlist = self.directory / "cells.spice"
         netlist.write_text("\n".join(lines))
-        return dac_capacitance.measure(header, netlist, self.directory)
+        return header, netlist
+
+
+class Capacitance(StandIn):
+    """The extraction deck around a stand-in DAC, in ngspice."""
+
+    # Distinct plates, so that a swapped pair shows; the wire loads must not count.
+    VALUES = {name: (index + 1) * 1e-13 for index, name in enumerate(dac_capacitance.PLATES)}
+
+    def stand_in(self, skip=None):
+        return dac_capacitance.measure(*self.write(self.VALUES, skip), self.directory)
 
     def test_known_capacitors(self):
         found = self.stand_in()
@@ -217,6 +222,28 @@ class Capacitance(Scratch):
             dac_capacitance.read("\n".join(lines[:-1] + ["plate dummy1 nan"]))
         with self.assertRaises(dac_capacitance.CapacitanceError):
             dac_capacitance.read("\n".join(lines[:-1] + ["plate dummy1 x"]))
+
+
+class Measure(StandIn):
+    """One netlist through the whole bench: plates in ngspice, then the model's ramp in Icarus."""
+
+    # binary plates of 8 fF units, and a switched half unit 0.54 units heavy
+    BINARY = {f"capacitance{bit}": (1 << bit) * 8e-15 for bit in range(8)}
+    BINARY |= {"dummy0": 4e-15, "dummy1": 4.32e-15}
+
+    def test_binary_stand_in(self):
+        capacitances, figures = bench.measure(*self.write(self.BINARY), self.directory / "drawn")
+        self.assertAlmostEqual(capacitances["capacitance7"] / 1.024e-12, 1, places=5)
+        self.assertLess(figures["dnl_lsb"], RESOLUTION)
+        self.assertAlmostEqual(figures["trim_step_lsb"], 0.54, places=5)
+        self.assertTrue((self.directory / "drawn" / "transfer.txt").is_file())
+
+    def test_drawn_names(self):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            dac_capacitance.report({"dummy1": 4.32e-15}, {"dnl_lsb": 0.1, "trim_step_lsb": 0.54}, prefix="drawn_")
+        self.assertEqual(output.getvalue().split(),
+                         ["drawn_dummy1_ff", "=", "4.32", "drawn_dnl_lsb", "=", "0.1", "drawn_trim_step_lsb", "=", "0.54"])
 
 
 if __name__ == "__main__":

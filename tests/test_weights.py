@@ -62,6 +62,27 @@ class KnownAnswers(unittest.TestCase):
             self.assertAlmostEqual(weights.judge(doubled)[name], value, places=9)
 
 
+class TrimStep(unittest.TestCase):
+    def test_ideal_half_unit(self):
+        self.assertAlmostEqual(weights.trim_step(array()), 0.5, places=12)
+
+    def test_heavy_half_unit_against_a_light_array(self):
+        # 0.54 units over an average unit of (255 - 1) / 255
+        given = array(b6=-1)
+        given["dummy1"] = 0.54 * UNIT
+        self.assertAlmostEqual(weights.trim_step(given), 0.54 * 255 / 254, places=12)
+
+    def test_dummy1_refused(self):
+        given = array()
+        del given["dummy1"]
+        with self.assertRaises(weights.WeightsError):
+            weights.trim_step(given)
+        for value in (0.0, math.nan, "4e-15"):
+            given["dummy1"] = value
+            with self.assertRaises(weights.WeightsError):
+                weights.trim_step(given)
+
+
 class Refused(unittest.TestCase):
     def refused(self, name, value):
         given = array()
