@@ -1,4 +1,4 @@
-"""DNL of the drawn DAC from the plate capacitances of its extracted netlist, no mismatch."""
+"""DNL and trim step of the drawn DAC from the plate capacitances of its extracted netlist, no mismatch."""
 
 import sys
 from pathlib import Path
@@ -13,6 +13,7 @@ def main():
         capacitances = dac_capacitance.measure(spice.environment("SIGNOFF_HEADER"),
                                                spice.environment("SIGNOFF_NETLIST"), directory)
         figures = weights.judge(capacitances)
+        figures["trim_step_lsb"] = weights.trim_step(capacitances)
     except (spice.SimulationError, dac_capacitance.CapacitanceError, weights.WeightsError, OSError) as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1

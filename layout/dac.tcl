@@ -81,7 +81,9 @@ short 3 16 e
 short 12 16 e
 short 12 -1 w
 
-# The two half units sit in the ring beside rows 7 and 8
+# The two half units sit in the ring beside rows 7 and 8. The switched half
+# (botd1) takes the west one: the east one, beside the top-plate bus,
+# extracts 0.06 fF more wiring to the top plate even behind its shield track.
 place $half [X -1] [Y 7]
 place $half [X 16] [Y 8]
 
@@ -179,8 +181,15 @@ for {set i -1} {$i < 16} {incr i} {
     set y [expr {[Y $i] + $p / 2}]
     rect m4 [expr {$vss_x - 0.12}] [expr {$y - 0.4}] [expr {[X 15] + 1.74}] [expr {$y + 0.4}]
 }
+# A vss track down the east column shields the half unit's riser there from
+# the top-plate bus, as the ring's own track does in the west.
+set east_x [expr {[X 16] - 1.0}]
+for {set i -1} {$i <= 16} {incr i} {
+    if {$i != 8} { via 4 $east_x [Y $i] 0.2 0.2 }
+}
+rect m4 [expr {$east_x - 0.12}] [expr {[Y -1] - 0.15}] [expr {$east_x + 0.12}] [expr {[Y 16] + 0.15}]
 # half units down the ring's east and west columns, on Metal4 under the dummies
-foreach {plate i j} {d0 7 -1 d1 8 16} {
+foreach {plate i j} {d1 7 -1 d0 8 16} {
     set x [X $j]
     via 4 $x [Y $i] 0.2 0.2
     rect m4 [expr {$x - 0.12}] [expr {$bus($plate) - 0.2}] [expr {$x + 0.12}] [expr {[Y $i] + 0.15}]
