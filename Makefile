@@ -36,10 +36,15 @@ mismatch: all
 	$(MISMATCH_COMMAND) > build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/status
 	python3 doc/mismatch.py build/mismatch/sim.log "$$(cat build/mismatch/status)" "$$(cat build/mismatch/commit)" "$(MISMATCH_COMMAND)" > doc/mismatch.rst
 
-# The parameter set of the model at typical, for the logic bench and the tests
+# The model's parameter sets at the three corners. The logic and dnl benches
+# read the set at typical. A corner whose bench failed leaves no file to copy,
+# so the folder is emptied first.
 model-parameters: all
-	signoff sim bench/parameters.toml parameters --corner tt --samples 0 --out build/parameters
+	rm -rf build/parameters
+	signoff sim bench/parameters.toml parameters --corner tt,slow,fast --samples 0 -j 3 --out build/parameters
 	cp build/parameters/spec/parameters/tt/model.parameters model/typical.parameters
+	cp build/parameters/spec/parameters/slow/model.parameters model/slow.parameters
+	cp build/parameters/spec/parameters/fast/model.parameters model/fast.parameters
 
 # The datasheet's curves, drawn outside CI from runs made here. Debian's
 # matplotlib serves /usr/bin/python3, which is not the python3 on PATH.

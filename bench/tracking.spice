@@ -22,10 +22,22 @@ Vsel3 sel3 0 dc 0
 Vtrack track 0 dc {vdd}
 Vreset reset_top 0 dc {vdd}
 Vdrive dac_drive 0 dc 0
-Vlow low 0 dc 0
+Vtrim trim_half 0 dc 0
 Vclk latch_clk 0 dc 0
+
+* DAC bits, set for each code below. The sequencer leaves the previous
+* channel's code on them while a channel tracks, and the leakage of the off
+* drivers into the tracked input follows that code.
+Vbit7 bit7 0 dc 0
+Vbit6 bit6 0 dc 0
+Vbit5 bit5 0 dc 0
+Vbit4 bit4 0 dc 0
+Vbit3 bit3 0 dc 0
+Vbit2 bit2 0 dc 0
+Vbit1 bit1 0 dc 0
+Vbit0 bit0 0 dc 0
 Xchannel rail0 rail1 rail2 rail3 vdd 0 vref vcm ibias sel0 sel1 sel2 sel3 track reset_top dac_drive
-+ low low low low low low low low low latch_clk decision channel
++ bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 trim_half latch_clk decision channel
 
 .csparam supply = {vdd}
 .csparam lsb = {vref / 256}
@@ -33,9 +45,19 @@ Xchannel rail0 rail1 rail2 rail3 vdd 0 vref vcm ibias sel0 sel1 sel2 sel3 track 
 .control
 * Every rail sits at the level of one code through its own ratio, and each
 * channel is selected in turn. Codes 30 and 112 are near the ends of the
-* 0.1 to 0.4 V window.
+* 0.1 to 0.4 V window. In the trip bench a channel near one end follows a
+* channel near the other, so the bits hold the other end's code.
 compose ratios values 20 13 7 5
 foreach code 30 112
+  if $code = 30
+    let held = 112
+  else
+    let held = 30
+  end
+  foreach bit 7 6 5 4 3 2 1 0
+    let bit_level = supply * (floor(held / 2^$bit) % 2)
+    alter Vbit$bit dc = bit_level
+  end
   let level = $code * lsb * ratios
   alter Vrail0 dc = level[0]
   alter Vrail1 dc = level[1]
