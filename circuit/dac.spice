@@ -353,7 +353,7 @@ XC1_2 top bot1 cap_cmim w=2.28u l=2.28u
 * bit 0, 1 units
 XC0_1 top bot0 cap_cmim w=2.28u l=2.28u
 * dummy unit in two halves
-XCD0 top botd0 cap_cmim w=2.28u l=1.14u
-XCD1 top botd1 cap_cmim w=2.28u l=1.14u
+XCD0 top botd0 cap_cmim w=2.21u l=1.14u
+XCD1 top botd1 cap_cmim w=2.21u l=1.14u $ narrower than the unit, whose perimeter and about 0.2 fF of wiring would make the trim step 0.515 LSB
 
 .ends dac

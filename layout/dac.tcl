@@ -10,7 +10,9 @@ source [file join [file dirname [info script]] draw.tcl]
 # xe, which leaves a channel east of column 15 for the top-plate bus.
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 2.28 l 2.28]
 # The half unit's contact spans the MIM's height, so that Magic draws its one Vmim.
-set half [magic::gencell_makecell sg13g2::cap_cmim w 2.28 l 1.14 cap_surround 0 ccov 82]
+# It is 2.21 um wide, as in the schematic: at the unit's width its perimeter
+# and about 0.2 fF of wiring make the trim step 0.515 LSB.
+set half [magic::gencell_makecell sg13g2::cap_cmim w 2.21 l 1.14 cap_surround 0 ccov 82]
 set p 3.72
 set xe [expr {15 * $p + 6.8}]
 set bus_x0 [expr {15 * $p + 2.58}]
