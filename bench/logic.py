@@ -1,4 +1,4 @@
-"""Logic bench around the channel model and reset test of the sequencer, both in Icarus Verilog."""
+"""Logic, window and self-test benches around the channel model and reset test of the sequencer, in Icarus Verilog."""
 
 import argparse
 import os
@@ -16,6 +16,7 @@ PARAMETERS = ROOT / "model" / "typical.parameters"
 LOGIC_BENCH = ROOT / "bench" / "logic_bench.sv"
 RESET_TEST = ROOT / "bench" / "reset_test.sv"
 SELF_TEST_BENCH = ROOT / "bench" / "self_test_bench.sv"
+WINDOW_BENCH = ROOT / "bench" / "window_bench.sv"
 CORNER_PARAMETERS = {corner: ROOT / "model" / f"{corner}.parameters" for corner in ("typical", "slow", "fast")}
 
 # Comparator offset sigma at the pins, comparator_offset_sigma at typical
@@ -70,6 +71,14 @@ def logic_bench(folder, sequencer=SEQUENCER, parameters=PARAMETERS):
                     [f"+parameters={Path(parameters).resolve()}", f"+seed={SEED}"])
     if figure(text, "checks") == 0:
         raise BenchError("the logic bench made no check")
+    return text, figure(text, "failures")
+
+
+def window_bench(folder, sequencer=SEQUENCER, parameters=PARAMETERS, bench=WINDOW_BENCH):
+    text = simulate("window_bench", [bench, sequencer, MODEL], folder,
+                    [f"+parameters={Path(parameters).resolve()}", f"+seed={SEED}"])
+    if figure(text, "checks") == 0:
+        raise BenchError("the window bench made no check")
     return text, figure(text, "failures")
 
 
@@ -197,6 +206,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         bench_text, failures = logic_bench(options.folder, options.sequencer, options.parameters)
+        window_text, window_failures = window_bench(options.folder, options.sequencer, options.parameters)
         reset_text, unknowns = reset_test(options.folder, options.sequencer)
         test_lines, test_failures, misses = self_test(options.folder, options.sequencer)
     except BenchError as error:
@@ -204,13 +214,13 @@ def main(argv=None):
         return 1
 
     # Failed checks and coverage as the benches printed them, then the figures
-    for line in (bench_text + reset_text).splitlines():
+    for line in (bench_text + window_text + reset_text).splitlines():
         if " = " not in line and "$finish" not in line:
             print(line)
     for line in test_lines:
         print(line)
     print(f"self_test_misses = {misses}")
-    print(f"failures = {failures + test_failures}")
+    print(f"failures = {failures + window_failures + test_failures}")
     print(f"reset_unknowns = {unknowns}")
     return 0
 
