@@ -52,6 +52,7 @@ PLOTS_PYTHON := /usr/bin/python3
 PLOTS_FAST := signoff sim signoff/monitor.toml fast --corner tt,slow,fast --samples 0 -j 3 --out build/plots/fast
 PLOTS_DNL := signoff sim signoff/monitor.toml dnl --corner tt --samples 40 -j 3 --out build/plots/dnl
 PLOTS_GLITCH := signoff sim signoff/monitor.toml glitch --corner tt --samples 0 --out build/plots/glitch
+PLOTS_LOGIC := signoff sim signoff/monitor.toml logic --corner tt --samples 0 --out build/plots/logic
 
 # The curves are drawn whatever signoff's verdict, and doc/plots.txt records
 # its exit status. A run that left a figure out fails the plot script.
@@ -71,6 +72,7 @@ plots: all
 	$(call plots_run,fast,$(PLOTS_FAST))
 	$(call plots_run,dnl,$(PLOTS_DNL))
 	$(call plots_run,glitch,$(PLOTS_GLITCH))
+	$(call plots_run,logic,$(PLOTS_LOGIC))
 	$(PLOTS_PYTHON) doc/plots.py build/plots
 
 clean:

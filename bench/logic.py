@@ -213,8 +213,11 @@ def main(argv=None):
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    # Failed checks and coverage as the benches printed them, then the figures
+    # Failed checks and coverage as the benches printed them, then the figures.
+    # The sweep's trace stays in the window bench's log, for the datasheet's plot.
     for line in (bench_text + window_text + reset_text).splitlines():
+        if line.startswith("sweep trace"):
+            continue
         if " = " not in line and "$finish" not in line:
             print(line)
     for line in test_lines:

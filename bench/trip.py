@@ -59,7 +59,8 @@ def main():
 
         figures, run_folder = spice.run("trip", spice.assemble(ROOT / "bench/trip.spice", stimulus(vref)), folder)
         spice.require(figures, ["trip_table"], "bench/trip.spice")
-        transistor = trip.transistor_trips(trip.read_table(run_folder / "trip.txt"), logic_supply, lsb)
+        transistor = trip.transistor_trips(trip.read_table(run_folder / "trip.txt"), logic_supply, lsb,
+                                           parameters["offset"])
 
         program = trip.build_model(folder / "model")
         model = {}

@@ -600,6 +600,10 @@ module window_bench;
           reference_above_high[index] = above_over_code;
         end else begin
           plain_deglitch(index, above_under_code == started_overvoltage[index], started_overvoltage[index]);
+          reference_under[index] = 1'b1;
+          reference_over[index]  = 1'b1;
+          under_count[index]     = 0;
+          over_count[index]      = 0;
         end
         reference_above[index] = above_under_code;
         check(above === reference_above, {name, ", above"}, bits(reference_above), bits(above));
@@ -609,6 +613,8 @@ module window_bench;
         check(over === reference_over, {name, ", over"}, bits(reference_over), bits(over));
         check(flag === reference_flag, {name, ", flag"}, bits(reference_flag), bits(flag));
         note_changes(index, position);
+        if (case_name == "sweep" && index == 0)
+          $display("sweep trace %.2f %b %b %b", position, under[0], over[0], flag[0]);
 
         decided_latches[index] = latches[index];
         decided_gap[index]     = gap;
@@ -803,8 +809,8 @@ module window_bench;
                     decided_gap[0]));
     set_position(0, 38.5);
     wait_decisions(0, DEGLITCH);
-    check(flag[0] === 1'b1 && under[0] === 1'b0 && over[0] === 1'b0, "out of window mode, 8 decisions below 40",
-          "flag set, under and over held clear", $sformatf("flag %b under %b over %b", flag[0], under[0], over[0]));
+    check(flag[0] === 1'b1 && under[0] === 1'b1 && over[0] === 1'b1, "out of window mode, 8 decisions below 40",
+          "flag set, under and over set", $sformatf("flag %b under %b over %b", flag[0], under[0], over[0]));
     set_position(0, 46.5);
     wait_decisions(0, DEGLITCH);
     check_value("out of window mode, 8 decisions above 40, flag", 0, flag[0]);
@@ -816,9 +822,13 @@ module window_bench;
     check(decided_latches[0] == 1 && decided_gap[0] == 2, "window switched on, the compare under way",
           "1 comparison, 2 cycles", $sformatf("%0d comparisons, %0d cycles", decided_latches[0], decided_gap[0]));
     wait_decision(0);
-    check(decided_latches[0] == 2 && decided_gap[0] == 3 && decided_bits[0][0] == 40 && decided_bits[0][1] == 52,
-          "window switched on, the next compare", "40 then 52, 3 cycles",
+    check(decided_latches[0] == 2 && decided_gap[0] == 3 && decided_bits[0][0] == 43 && decided_bits[0][1] == 49,
+          "window switched on, the next compare, both flags standing set", "43 then 49, 3 cycles",
           $sformatf("%0d then %0d, %0d cycles", decided_bits[0][0], decided_bits[0][1], decided_gap[0]));
+    wait_decisions(0, DEGLITCH - 2);
+    check_value("window switched on, flag after 7 window decisions inside the window", 1, flag[0]);
+    wait_decision(0);
+    check_value("window switched on, flag after 8 window decisions inside the window", 0, flag[0]);
 
     // Overvoltage code moved below the rail, then back
     into_sampling(1);

@@ -304,6 +304,57 @@ def draw_glitch(run, phases, turn, found, bound, goal, commit):
     return save(figure, "false_trips.png")
 
 
+# Window hysteresis
+
+WINDOW_CODES = (40, 52)
+WINDOW_HYSTERESIS = 3
+WINDOW_RATIO = 20
+TRACE_LINE = re.compile(r"^sweep trace (\S+) ([01]) ([01]) ([01])$")
+
+
+def read_window(run):
+    """The sweep's trace from the window bench's log: divided input in LSB, under, over and flag after each decision."""
+    folders = run.run_folders()
+    if len(folders) != 1:
+        raise PlotError(f"the window plot is of one logic run, and {len(folders)} ran")
+    trace = []
+    for line in read_text(next(iter(folders.values())) / "window_bench.log").splitlines():
+        if not line.startswith("sweep trace"):
+            continue
+        match = TRACE_LINE.match(line.strip())
+        if not match:
+            raise PlotError(f"cannot read the sweep's line {line!r}")
+        trace.append((float(match[1]), int(match[2]), int(match[3]), int(match[4])))
+    if len(trace) < 100:
+        raise PlotError(f"the window bench's log holds {len(trace)} decisions of the sweep")
+    return (trace,)
+
+
+def draw_window(run, trace, commit):
+    lsb = 0.9 / 256
+    figure, axes = plt.subplots(figsize=SIZE)
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.25)
+    rails = [WINDOW_RATIO * lsb * position for position, *_ in trace]
+    for index, (name, offset) in enumerate((("under", 3.0), ("over", 1.5), ("flag", 0.0))):
+        levels = [offset + values[index + 1] for values in trace]
+        axes.plot(rails, levels, drawstyle="steps-post", linewidth=1.2, label=name)
+    low, high = WINDOW_CODES
+    for code, text in ((low, "undervoltage code"), (low + WINDOW_HYSTERESIS, "moved while under"),
+                       (high - WINDOW_HYSTERESIS, "moved while over"), (high, "overvoltage code")):
+        rail = WINDOW_RATIO * lsb * code
+        axes.axvline(rail, color="0.5", linestyle="--", linewidth=0.7)
+        axes.text(rail, 4.15, f"{text}\n{code}", fontsize=6, ha="center", va="bottom", color="0.3")
+    axes.set_yticks([0, 1, 1.5, 2.5, 3, 4], ["flag 0", "flag 1", "over 0", "over 1", "under 0", "under 1"])
+    axes.set_ylim(-0.3, 4.9)
+    axes.set_xlabel("rail0 (V), divided 1:20")
+    axes.set_title("Window flags of a rail swept down and back up", fontsize=9)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.12), ncols=3, frameon=False)
+    axes.grid(axis="x", linewidth=0.3)
+    footnote(figure, f"logic bench, window sweep: model with parameters measured at typical, codes {low} and "
+             f"{high}, hysteresis {WINDOW_HYSTERESIS}, each level held for 10 decisions", commit)
+    return save(figure, "window_hysteresis.png")
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: plots.py RUNS (the folder of make plots' runs)", file=sys.stderr)
@@ -313,10 +364,11 @@ def main(argv):
         commit = read_text(runs / "commit").strip()
         if not commit:
             raise PlotError(f"{runs / 'commit'} is empty")
-        fast, dnl, glitch = Run(runs, "fast"), Run(runs, "dnl"), Run(runs, "glitch")
+        fast, dnl, glitch, logic = Run(runs, "fast"), Run(runs, "dnl"), Run(runs, "glitch"), Run(runs, "logic")
         trip = read_trip(fast)
         curves = read_dnl(dnl)
         false_trips = read_glitch(glitch)
+        window = read_window(logic)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -324,6 +376,7 @@ def main(argv):
         (draw_trip(fast, *trip, commit), fast),
         (draw_dnl(dnl, *curves, commit), dnl),
         (draw_glitch(glitch, *false_trips, commit), glitch),
+        (draw_window(logic, *window, commit), logic),
     ]
     lines = [f"The plots of the datasheet, drawn by doc/plots.py from `make plots` at commit {commit}.", ""]
     for path, run in drawn:

@@ -12,8 +12,15 @@ class TripError(Exception):
     pass
 
 
-def interpolate(rail_above, rail_below, difference_above, difference_below):
-    """Rail voltage where the comparator's input difference crosses zero, between a compare above and one below."""
+def interpolate(rail_above, rail_below, difference_above, difference_below, offset=0.0):
+    """Rail voltage where the comparator decides, between a compare above and one below.
+
+    The comparator flips where its input difference plus its own offset
+    crosses zero, so the offset that the offset bench measures at the same
+    corner moves the trip as it moves the model's.
+    """
+    difference_above += offset
+    difference_below += offset
     if rail_above <= rail_below:
         raise TripError(f"the rail above threshold, {rail_above} V, is not above the one below, {rail_below} V")
     if difference_above <= difference_below:
@@ -23,7 +30,7 @@ def interpolate(rail_above, rail_below, difference_above, difference_below):
     return 0.5 * (rail_above + rail_below) - 0.5 * error * (rail_above - rail_below)
 
 
-def transistor_trips(table, logic_supply, lsb):
+def transistor_trips(table, logic_supply, lsb, offset=0.0):
     """Trip rail of each channel and code from one compare 1 LSB above and one 1 LSB below the code."""
     compares = fast.probe(table, channel.read(table, logic_supply), logic_supply)
     sides = {}
@@ -45,7 +52,7 @@ def transistor_trips(table, logic_supply, lsb):
         if set(found) != {"above", "below"}:
             raise TripError(f"channel {key[0]} code {key[1]} lacks a compare on one side")
         (rail_above, difference_above), (rail_below, difference_below) = found["above"], found["below"]
-        trips[key] = interpolate(rail_above, rail_below, difference_above, difference_below)
+        trips[key] = interpolate(rail_above, rail_below, difference_above, difference_below, offset)
     return trips
 
 

@@ -345,6 +345,8 @@ module monitor_ctrl (
           if (!converting && channel_window && !window_second) begin
             window_second  <= 1'b1;
             first_decision <= decision;
+            if (!test_busy && channel_overvoltage) above_high[channel] <= decision;
+            if (!test_busy && !channel_overvoltage) above[channel] <= decision;
             dac_bits       <= channel_overvoltage ? channel_threshold : channel_threshold_high;
             dac_trim       <= channel_overvoltage ? channel_trim : channel_trim_high;
           end
@@ -434,6 +436,14 @@ module monitor_ctrl (
                               ? 3'd0 : under_count[channel] + 3'd1;
       over_count[channel]  <= (decision_over == over[channel] || over_count[channel] == DEGLITCH_LAST)
                               ? 3'd0 : over_count[channel] + 3'd1;
+
+    // A channel out of window mode vouches for neither limit, so a switch
+    // into window mode waits for eight good decisions before its flag clears.
+    end else if (finish && !test_busy) begin
+      under[channel]       <= 1'b1;
+      over[channel]        <= 1'b1;
+      under_count[channel] <= '0;
+      over_count[channel]  <= '0;
     end
   end
 

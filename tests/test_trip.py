@@ -91,6 +91,12 @@ class Interpolation(unittest.TestCase):
         # 3 mV and 1 mV extrapolate below the lower rail
         self.assertAlmostEqual(trip.interpolate(10.1, 9.9, 3e-3, 1e-3), 9.8, places=9)
 
+    def test_comparator_offset_moves_the_crossing(self):
+        # The comparator decides on the difference plus its offset: +1 mV puts the crossing on the lower
+        # rail, -1 mV moves it a third of the way past the middle towards the upper one.
+        self.assertAlmostEqual(trip.interpolate(10.1, 9.9, 2e-3, -1e-3, 1e-3), 9.9, places=9)
+        self.assertAlmostEqual(trip.interpolate(10.1, 9.9, 2e-3, -1e-3, -1e-3), 10.0 + 0.1 / 3, places=9)
+
     def test_swapped_difference_fails(self):
         with self.assertRaises(trip.TripError):
             trip.interpolate(10.1, 9.9, -1e-3, 2e-3)
