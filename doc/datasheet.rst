@@ -67,6 +67,36 @@ Pins
    * - code [7:0], code_channel [1:0], valid
      - out
      - conversion result or compared code, its channel, and a one-cycle strobe
+   * - window [3:0]
+     - in
+     - 1 compares the channel against threshold and threshold_high on each sample
+   * - threshold_high0 to threshold_high3 [7:0]
+     - in
+     - overvoltage code of each channel in window mode
+   * - trim_high [3:0]
+     - in
+     - half-LSB trim of each channel's overvoltage compare in window mode
+   * - hysteresis [2:0]
+     - in
+     - codes by which a set window flag's code moves into the window
+   * - above_high [3:0]
+     - out
+     - last raw decision of each window channel against its overvoltage code
+   * - under [3:0], over [3:0]
+     - out
+     - deglitched undervoltage and overvoltage flags of each window channel
+   * - self_test
+     - in
+     - a rise asks for a test round at the next channel boundary
+   * - test_busy
+     - out
+     - 1 while the test round runs
+   * - test_fail
+     - out
+     - 1 when a conversion of the last round missed its window, held until the next round
+   * - code_test
+     - out
+     - 1 when code and valid carry a test conversion, whose code_channel is 0
 
 mode_convert, the threshold codes, trim_half and overvoltage are registered when a channel starts,
 so a change takes effect at the next channel boundary and never in the middle of a compare.
@@ -187,6 +217,157 @@ depending on the four offsets drawn, so a flag follows a lasting change of its r
 = 12.8 us to 8 x 4.4 us = 35.2 us. Flags reset to 1, the fail-safe state: until the monitor has seen
 eight good decisions of a rail, it cannot vouch for it. A change of overvoltage restarts the count
 and leaves the flag as it is.
+
+Window mode
+-----------
+
+A channel whose window bit is set is compared against two codes on each sample: threshold, its
+undervoltage code, and threshold_high, its overvoltage code. The top plate holds its charge between
+the two compares as it does between a conversion's bit trials, and the StrongARM resets between
+them, so the second compare costs one cycle. The first compare is against the code that the
+channel's overvoltage pin names and is registered 400 ns after sampling starts, as in a fast
+compare. The second is registered at 500 ns, where the channel's valid strobe comes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time
+     - Event in window mode
+   * - 0 to 250 ns
+     - sampling as in a fast compare
+   * - 300 ns (rise)
+     - DAC drivers on with the first code and its trim
+   * - 350 ns (fall)
+     - latch clock high, the first compare
+   * - 400 ns (rise)
+     - first decision registered, DAC bits move to the second code and its trim
+   * - 450 ns (fall)
+     - latch clock high, the second compare on the same held charge
+   * - 500 ns (rise)
+     - second decision registered, under, over, above and above_high updated, valid pulsed
+
+Each code has its own trim bit, because a divider's ratio error is a gain error and differs
+between the two ends of a window. trim_half trims the undervoltage compare and trim_high the
+overvoltage compare. under follows "below the undervoltage code" and over follows "above the
+overvoltage code", each through its own deglitch of eight equal decisions, and flag is under or
+over. Both reset to 1.
+
+Hysteresis acts on the codes that the DAC receives, so it is exact to the code. While under is set
+the undervoltage code moves up by hysteresis codes, and while over is set the overvoltage code moves
+down by as many, so a rail must recover past the moved code to clear its flag. The moved codes
+saturate at 0 and 255, and neither passes the middle of the window, (threshold + threshold_high) / 2
+rounded down, with the moved overvoltage code at least one above it. Without that clamp a rail
+between two close codes could hold both flags set for ever: with codes 65 and 72 and a hysteresis
+of 4, both flags set and rail3 at 1.2 V (68.3 codes after division), the moved codes would be 69
+and 68. Clamped they are 68 and 69, and both flags clear.
+
+.. image:: window_hysteresis.png
+
+Flags against the divided rail for a slow sweep down and back up through one channel's window,
+codes 40 and 52 with a hysteresis of 3 (model under the sequencer, parameters measured at typical).
+
+mode_convert applies to a window channel too: it converts, and both flags judge the code. Window,
+the codes, the trims and hysteresis are registered at a channel's start, like the other settings.
+A channel whose window bit is clear works as without the window mode, and its under and over hold.
+
+Self-test
+---------
+
+A rise of self_test asks for a test round, which the sequencer runs at the next channel boundary,
+between the decision of one channel and the start of the next. In the round the sampling gates
+stay shut and the DAC's own drivers make the charge: for two cycles they hold a pattern on the
+bottom plates while the top plate and the replica are reset, the reset opens, and from the next
+edge the SAR converts what is held, one trial a cycle. test_busy is high for the round's 75 cycles
+(7.5 us), and every channel's flag and deglitch count hold through it, so the channels resume where
+they left off. A rise of self_test during a round is ignored, a level held high asks for one round
+only, and self_test high at reset release starts a round at the first edge. Each of the ten test
+conversions goes out on code with valid, and code_test high tells it from a rail's. test_fail is
+cleared when a round starts and rises at the first conversion that misses its window, so it holds
+the last round's verdict.
+
+A pattern converted by the capacitors that made it comes back as itself whatever their weights, so
+the round converts no plain pattern. Steps 0 to 6 check the major carries: bit k alone is charged,
+and bits k-1 to 0 convert it, which must all come out set, because bit k weighs one unit more than
+the bits below it. Step 7 compares bit 0 alone against code 0. Steps 8 and 9 convert two
+complementary patterns, each held half a unit above its code by the trim half during the reset, so
+that no conversion ends on a tie. Every bit is set in one of them and clear in the other, and a
+bit stuck at either level moves one of the two codes by its weight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 16 16 22 14
+
+   * - Step
+     - Charged during the reset
+     - Trial bits
+     - Cycles
+     - Passes with
+     - Margin
+   * - 0 to 6
+     - bit k alone, k = 7 to 1
+     - k-1 to 0
+     - k + 3
+     - code 2^k - 1
+     - one unit
+   * - 7
+     - bit 0
+     - one compare with code 0
+     - 4
+     - "above"
+     - one unit
+   * - 8
+     - 0x55 and the trim half
+     - 7 to 0
+     - 11
+     - 0x54 to 0x56
+     - half a unit to the code
+   * - 9
+     - 0xAA and the trim half
+     - 7 to 0
+     - 11
+     - 0xA9 to 0xAB
+     - half a unit to the code
+
+The comparator's offset enters every test conversion, and the round does not measure it, so its
+margins are fixed. Referred to the DAC through the in-channel gain of 0.66, the offset sigma of
+0.457 mV at the comparator's pins is 0.20 units, so a carry step passes a good channel for any
+offset above minus one unit, five sigma, and the patterns allow a code either side. A carry fails
+once a weight error passes one unit plus the offset, which is 1.6 units at three sigma. The round
+therefore finds a light or open bit 7 to 1, or a heavy bit 6 to 0, of two units or more at every
+corner, a comparator stuck at either level, and a stuck bit 7 to 1. A one-unit error (bit 0's plate
+open, one unit of a larger bit open, or bit 0 stuck) is found only when the offset is negative. A
+heavy bit 7 has no bit above it and is never seen. The round checks the DAC, the comparator and the
+SAR, not the attenuators, the mux or the sampling gates.
+
+The logic bench runs the round on the model for each case below, at the model's parameters of
+typical, and reports whether test_fail rose; the good channel also runs with the parameters of the
+slow and fast corners and with the offset moved by plus and minus three sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - Expected
+     - Seen
+   * - good channel at typical, slow and fast, offset nominal and plus and minus three sigma
+     - pass
+     - RESULT_GOOD
+   * - bit 1 to 7 light by two units, bit 1 to 7 open, bit 0 to 6 heavy by two units
+     - found
+     - RESULT_TWO
+   * - comparator stuck at 0 or at 1, DAC bit 1 to 7 stuck at 0 or at 1
+     - found
+     - RESULT_STUCK
+   * - bit 1 to 7 light by one unit, bit 0 open, DAC bit 0 stuck at 0 or at 1
+     - below the resolution
+     - RESULT_ONE
+
+On transistors the round runs on the whole channel with every block extracted and the sequencer in
+d_cosim (``bench/self_test.spice``), from reset release with self_test high. Its rows are in the
+table below. A via left out on bit 3's route in the DAC's layout script, which opens its eight
+units, is planted and caught by self_test_fail.
 
 Specification and results
 -------------------------
@@ -378,22 +559,25 @@ run. The drawn blocks' own rows are under "Layout".
      - stock flow
      - flow
 
-Four planted slips are caught in the same run: a crossed finger in the comparator's input quad (by
-LVS), a preamp pair typed ten times too narrow (by preamp_gain), a via left out under one bit 6 unit
-of the drawn DAC (by dnl, and by dac_dnl in the DAC's own configuration) and a deglitch that moves a
-flag after 7 decisions (by logic_bench_failures).
+Six planted slips are caught in the same run: a crossed finger in the comparator's input quad (by
+LVS), a preamp pair typed ten times too narrow (by preamp_gain), bit 6 of the DAC's schematic one
+unit short (by dnl, a figure of the model), a via left out under one bit 6 unit of the drawn DAC (by
+dac_dnl in the DAC's own configuration), a via left out between bit 3's plate driver and its bus in
+the drawn DAC (by self_test_fail) and a deglitch that moves a flag after 7 decisions (by
+logic_bench_failures).
 
-The dnl row's weights are those of the extracted DAC under the kit's mismatch. Each of its 256 units
-is an instance of its own there and draws its own mismatch, as on the schematic, and the layout's
-systematic error comes on top. signoff hands a command bench only the extraction of a drawn block,
-so the schematic's weights that the specification names are not run apart.
+The dnl row's weights are those of the DAC's schematic under the kit's mismatch, as the
+specification names them. The same bench runs the extracted DAC under the same sample for the row
+drawn_dnl, the drawn DAC's DNL under mismatch with the layout's own error on top.
 
-The model trips 0.035 to 0.042 LSB below the channel at every corner and every code, alike on all
-four channels. It takes each channel's front end as a ratio and an input offset, measured in the
-tracking state at codes 30 and 112, because the leakage into the tracked input at 125 C falls as
-the input rises. What is left is the channel's reset pedestal and kickback, which the model does not
-carry. The flow's route figure is the detailed router's own count; no DRC was run on the flow's
-GDS.
+The model's trip point is compared with the transistors' where both decide: the transistors' is
+taken where the comparator's input difference, plus the offset that the offset bench measures at
+the same corner, crosses zero between a compare 1 LSB above and one 1 LSB below the code. The model
+takes each channel's front end as a ratio and an input offset, measured in the tracking state at
+codes 30 and 112 with the other end's code on the DAC's bits, as the sequencer leaves it, because the
+leakage into the tracked input at 125 C falls as the input rises. What is left is mostly the reset
+pedestal, which the model does not carry. The flow's route figure is the detailed router's own
+count; no DRC was run on the flow's GDS.
 
 Accuracy and trim
 -----------------
@@ -551,8 +735,10 @@ Its parameters come as one set, a file of name and value lines. Each model bench
 its corner from block runs (each channel's ratio and input offset from the whole channel held in
 its tracking state at codes 30 and 112, DAC capacitances by an AC run, the in-channel gain, the
 comparator's offset by bisection, its noise estimate and decision delay), so the model never runs on
-numbers from another corner. ``model/typical.parameters`` holds the set at typical for the logic
-bench and is made by ``make model-parameters``.
+numbers from another corner. ``model/typical.parameters``, ``model/slow.parameters`` and
+``model/fast.parameters`` hold the sets at the three corners for the logic bench and are made by
+``make model-parameters``. In a test round the drivers hold a pattern on the plates while the top
+plate is reset, and the model then holds that pattern's charge instead of the input's.
 
 What changed from the published monitor
 ---------------------------------------

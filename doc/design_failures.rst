@@ -229,3 +229,43 @@ Fingers under 0.9 um drawn with the generator's own vias failed metal1 and metal
 spacing and minimum area in the sampler and the mux, because the vias crowd the gate pads. Those
 fingers are drawn without the generator's vias, and their strips reach out on metal1 away from the
 pads to take their vias there.
+
+Trim half unit heavier than half an LSB
+---------------------------------------
+
+The trim step should be half an LSB, but with the half units at half a unit's area (2.28 by 1.14 um)
+the extracted DAC gave 0.539 LSB at tt. The switched half sat in the east column beside the top
+plate's bus, and its Metal4 riser coupled to the bus, so botd1 carried 0.40 fF of wiring against
+botd0's 0.20 fF. The switched half now takes the west slot, and a vss Metal4 track down the east
+column shields the other half's riser, which left 0.515 LSB. The rest was the half unit's own
+perimeter, more than half a unit's, and about 0.2 fF that TopMetal1 picks up over its Metal5 rim.
+Both half units are now 2.21 by 1.14 um in the schematic and the layout, still within MIM.a and
+MIM.f, and the extracted trim step is 0.500, 0.499 and 0.502 LSB at tt, slow and fast in the weights
+bench of ``signoff/dac.toml``. The schematic's step is 0.496 LSB without mismatch.
+
+Model trip gap taken for the pedestal
+-------------------------------------
+
+The model tripped 0.035 to 0.043 LSB below the channel at every corner and code, and we had put
+that down to the reset pedestal and kickback. Holding the code that the sequencer leaves on the DAC's
+bits in ``bench/tracking.spice`` did not close it: tt and slow did not move, and fast grew from
+0.042 to 0.049 LSB, because the drivers' leakage into the tracked input at 125 C adds about 0.006
+LSB in the same direction. The gap was the comparator's offset. The transistors' trip point was
+taken where the comparator's input difference crosses zero, 3 ns before the latch, which leaves
+out the comparator's own offset, while the model decides on that difference plus the offset, 0.107
+mV at the pins or 0.046 LSB at the divided input. The trip bench now adds the offset that the offset
+bench measures at the same corner to the transistors' differences, so both sides decide on the
+same quantity. With the offset left out of both, what remains is 0.010 to 0.014 LSB at tt and 0.011
+to 0.023 LSB at slow, which matches the reset pedestal of 0.023 to 0.051 mV that the model does not
+carry, and -0.003 to 0.005 LSB at fast.
+
+Window flags cleared by a switch into window mode
+-------------------------------------------------
+
+The first window sequencer held under and over while a channel was out of window mode, and took
+its flag from them from the first window decision on. A channel whose single-compare flag stood set
+on a low rail, with under and over clear from an earlier window run, lost its flag at the switch
+into window mode and kept it clear for seven decisions, the unsafe direction. The logic bench
+followed the RTL and passed. Under and over now stand set while a channel is out of window mode,
+so a switch into window mode leaves the flag set until eight window decisions clear it, and the
+logic bench checks that.

@@ -321,27 +321,61 @@ it.
    * - B4
      - major
      - Once the DAC's layout key is in the monitor's configuration, a bench that lists the DAC
-       simulates its extraction, so the schematic patch ``tests/faults/dac_missing_unit.patch``
-       would move no figure of the ``dnl`` bench. The specification's DNL row also names the
-       schematic's weights.
-     - We first let the ``dnl`` bench read ``circuit/dac.spice`` itself. signoff refuses a command
-       bench that never reads the netlist it is handed, and hands it only the extraction of a
-       drawn block, so the row gave no value in the clean-clone run at commit 50c8d8b. The bench
-       now takes the extracted DAC's weights under the kit's mismatch: every unit is its own
-       instance there and draws its own mismatch as on the schematic, and the layout's own error
-       (the row ``dac_dnl``) comes on top, so the row is harder to meet, not easier. The planted
-       fault moved into ``layout/dac.tcl`` with ``build = "make layout"``: one bit 6 unit loses the
-       via from its plate to its track. ``dnl`` and ``dac_dnl`` both catch it.
+       simulates its extraction, so a schematic patch of the DAC moves no figure of the ``dnl``
+       bench. The specification's DNL row also names the schematic's weights.
+     - The ``dnl`` bench reads ``circuit/dac.spice`` itself for the row's weights under the kit's
+       mismatch, and runs the extraction that signoff hands it under the same sample for a figure
+       of its own, the drawn DAC's DNL (row ``drawn_dnl``). A first try that read only the
+       schematic was refused by signoff, which wants the netlist it hands a command bench read.
+       The schematic patch of a missing bit 6 unit is planted on ``dnl``, and the layout patch of
+       a missing via under one bit 6 unit on ``dac_dnl`` in the DAC's own configuration.
      - faults checks of ``signoff/monitor.toml`` (row ``dnl``) and ``signoff/dac.toml`` (row
        ``dac_dnl``)
+   * - B1
+     - major
+     - Every plain test conversion ends on an exact tie: converting pattern P, the trial at P's
+       lowest set bit is P itself on the same capacitors, so offset and noise alone decide between
+       P and P - 1.
+     - No test conversion is set up on a tie. The carries have one unit of margin, and the two
+       pattern conversions are held half a unit above their codes by the trim half during the
+       reset and judged against a window of a code either side.
+     - logic bench (good channel at each corner's parameters and at plus and minus three sigma of
+       offset), rows ``self_test_fail`` and ``self_test_mismatch_fail``
+   * - B2
+     - blocker
+     - A pattern converted by the capacitors that made it comes back as itself whatever the
+       weights, so a round of plain patterns passes a DAC whose bit 7 has half its units.
+     - The round checks each major carry: bit k alone charged during the reset, converted by bits
+       k-1 to 0, which must all come out set. A heavy bit 7 is not seen, and the datasheet says so.
+     - planted open of bit 3's driver (``tests/faults/dac_open_bit3.patch``) caught by
+       ``self_test_fail``; logic bench cases of light, open and heavy bits
+   * - B3
+     - major
+     - One trim_half bit per channel cannot serve both window codes, because a divider's ratio
+       error is a gain error: a 0.59 % error leaves 0 LSB at code 28 and 0.50 LSB at code 114.
+     - trim_high trims the overvoltage compare and trim_half the undervoltage compare.
+     - ``window`` bench, channels 1 and 2 with the two trims set differently in every round
+   * - B5
+     - minor
+     - Hysteresis can push the moved codes past each other: codes 65 and 72 with hysteresis 4 and
+       both flags set give moved codes 69 and 68, and rail3 at 1.2 V holds both flags for ever.
+     - Moved codes saturate at 0 and 255, and neither passes the middle of the window, so the
+       moved undervoltage code stays below the moved overvoltage code.
+     - logic bench, window case with codes 65 and 72 and hysteresis 4
+   * - B6
+     - minor
+     - In window mode the second decision lands at 500 ns, past the 400 ns of the main figure.
+     - The first compare is against the code that the overvoltage pin names, so that decision keeps
+       its 400 ns, and the datasheet states the 500 ns of the second.
+     - rows ``window_first_cycles`` and ``window_second_cycles``
    * - B7
      - minor
      - Two half units with their Metal5 plates and enclosure need 4.89 um, and one unit's slot is
        3.48 um.
-     - The half units sit in the dummy ring's west and east columns, beside core rows 7 and 8. The
-       east one sits next to the top plate's bus and is 0.2 fF heavier, which makes the trim step
-       about 0.024 LSB larger.
-     - row ``dac_dnl`` (extracted)
+     - The half units sit in the dummy ring's west and east columns, beside core rows 7 and 8, the
+       switched one in the west slot away from the top plate's bus. Both are 2.21 um wide, so that
+       the trim step is half an LSB with the half unit's perimeter and wiring counted.
+     - ``weights`` bench of ``signoff/dac.toml`` (trim step), row ``dac_dnl`` (extracted)
    * - M1
      - minor
      - At the fast corner the model's trip point drifted from the transistors' with the code, to
@@ -366,3 +400,66 @@ it.
        corners once, outside CI, and writes ``doc/mismatch.rst`` with its command, commit and
        status, failures included.
      - ``doc/mismatch.rst``
+
+Review of the drawn blocks
+--------------------------
+
+The landing with all five blocks drawn was run again from a clean clone and read block by block.
+These findings changed the design. Each row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - major
+     - The specification asks for two planted faults in circuits, one moving a figure of the model.
+       With the DAC's fault in its layout script, the only circuit fault was the preamp's, which
+       moves a schematic bench's figure.
+     - The ``dnl`` bench takes the row's weights from ``circuit/dac.spice`` again, and the
+       schematic patch of a missing bit 6 unit (``tests/faults/dac_schematic_missing_unit.patch``)
+       moves the model's DNL past its limit.
+     - faults check of ``signoff/monitor.toml``, row ``dnl``
+   * - D2
+     - moderate
+     - The ``dnl`` row's about line names schematic weights, and the bench judged the extracted DAC.
+     - As D1. The drawn DAC's DNL under the same mismatch is the row ``drawn_dnl``.
+     - rows ``dnl`` and ``drawn_dnl``
+   * - D3
+     - major
+     - With a trim step of 0.54 LSB and a three-sigma offset of 0.59 LSB referred to the DAC, a
+       carry step cannot pass a good channel at plus three sigma and fail a one-unit open at minus
+       three sigma.
+     - The round keeps one unit of margin on every carry and does not measure the offset. It finds
+       weight errors above one unit plus the offset, 1.6 units at three sigma, and a one-unit
+       error only when the offset is negative. The logic bench runs light bits of one and two
+       units, and the one-unit cases that pass are listed as misses. The planted open takes eight
+       units.
+     - logic bench (``self_test_misses``), row ``self_test_fail`` with the planted open
+   * - D4
+     - minor
+     - The trim half unit was 0.54 LSB, not 0.5, because botd1 carried 0.40 fF of wiring against
+       botd0's 0.20 fF.
+     - The switched half moved to the west slot with a vss shield down the east column, and both
+       half units are 2.21 um wide.
+     - ``weights`` bench of ``signoff/dac.toml`` and the ``dnl`` bench (trim steps printed)
+   * - D6
+     - minor
+     - ``bench/tracking.spice`` held the DAC's bits at 0 while the sequencer leaves the last code
+       on them as the next channel tracks, and the model stayed 0.04 LSB from the transistors.
+     - The tracking bench holds the other end's code. That moved the fast corner by 0.006 LSB and
+       did not close the gap, which was the comparator's offset, left out of the transistors'
+       trip point (``doc/design_failures.rst``). The trip bench now adds the offset measured at
+       the same corner.
+     - row ``model_trip``, with each channel's worst printed
+   * - D8
+     - minor
+     - ``signoff/pending`` listed nothing while the self-test was not built.
+     - The self-test is built, and ``signoff/pending`` lists the assembled channel, which is not.
+     - ``signoff/pending``
+

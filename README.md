@@ -116,7 +116,7 @@ mismatch. Rows still open, with their reasons, are in `signoff/pending`, which C
 | channel | `circuit/channel.spice` | the level above, included by the benches, with estimated routes between the blocks |
 | layout procs | `layout/draw.tcl`, `layout/rows.tcl` | rectangles, vias, placed generator cells and ports, shared by the block scripts, and the MOS rows of the sampler and mux |
 | model | `model/monitor_channel.sv` | real-number model of the channel, its parameter set in one file |
-| sequencer | `rtl/monitor_ctrl.sv` | fast compares and conversions channel by channel, LFSR sample offsets, deglitch and flags |
+| sequencer | `rtl/monitor_ctrl.sv` | fast compares, window compares and conversions channel by channel, LFSR sample offsets, deglitch and flags, hysteresis, the converter's test round |
 | flow | `flow/run.sh` | the stock OpenROAD flow over the sequencer at 10 MHz, slow and fast corners with a 5 % derate |
 
 ### Sequencer ports
@@ -132,10 +132,20 @@ mismatch. Rows still open, with their reasons, are in `signoff/pending`, which C
 | decision | in | comparator output |
 | sel[3:0], track, reset_top, dac_drive, dac_bits[7:0], dac_trim, latch_clk | out | analog controls |
 | above[3:0], code[7:0], code_channel[1:0], valid | out | raw decisions, conversion result and its strobe |
-| flag[3:0] | out | deglitched out-of-range flags, 8 equal decisions to move, 1 from reset |
+| flag[3:0] | out | deglitched out-of-range flags, 8 equal decisions to move, 1 from reset; in window mode under or over |
+| window[3:0] | in | 1: the channel is compared against threshold and threshold_high on each sample |
+| threshold_high0..3[7:0] | in | overvoltage code of each channel in window mode |
+| trim_high[3:0] | in | half-LSB trim of the overvoltage compare; trim_half trims the undervoltage compare |
+| hysteresis[2:0] | in | codes by which a set window flag's code moves into the window |
+| above_high[3:0] | out | raw decisions against the overvoltage codes in window mode |
+| under[3:0], over[3:0] | out | deglitched undervoltage and overvoltage flags, 1 from reset and out of window mode |
+| self_test | in | a rise starts a test round at the next channel boundary; a rise during a round is ignored |
+| test_busy, test_fail | out | test round running; 1 when a conversion of the last round missed its window, held until the next round |
+| code_test | out | 1 when code and valid carry a test conversion |
 
 A fast compare takes 4 cycles from the start of its two sample cycles to the edge that registers
-the decision, and a conversion 11. trim_half is a bit per channel because each channel's divider has
+the decision, a window compare 5 (its first decision registered after 4), and a conversion 11. A
+test round takes 75 cycles between two channels. trim_half is a bit per channel because each channel's divider has
 its own ratio error, which the threshold codes and that bit absorb at test.
 
 ## Using it
@@ -153,7 +163,8 @@ runs it under the 8 mismatch samples at the slow and fast corners and writes `do
 `make layout` draws the five blocks into build/layout/, and `make layout-image` renders each into
 `doc/CELL_layout.png`. `make plots` draws the datasheet's curves from runs
 of its own and installs Debian's python3-matplotlib for them. `make model-parameters` writes
-`model/typical.parameters`, the model's parameter set at typical, which the logic bench uses.
+`model/typical.parameters`, `model/slow.parameters` and `model/fast.parameters`, the model's
+parameter sets at the three corners, which the logic bench uses.
 
 The build needs ngspice 45 with vlnggen, Verilator, Icarus Verilog 13 (Debian's 12 stops on the
 model), g++, Python 3, Magic, KLayout with its Python module under `$PYTHON_EXE`, Yosys with
