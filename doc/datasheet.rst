@@ -353,16 +353,16 @@ slow and fast corners and with the offset moved by plus and minus three sigma.
      - Seen
    * - good channel at typical, slow and fast, offset nominal and plus and minus three sigma
      - pass
-     - RESULT_GOOD
+     - passed, 9 of 9
    * - bit 1 to 7 light by two units, bit 1 to 7 open, bit 0 to 6 heavy by two units
      - found
-     - RESULT_TWO
+     - found, 21 of 21
    * - comparator stuck at 0 or at 1, DAC bit 1 to 7 stuck at 0 or at 1
      - found
-     - RESULT_STUCK
+     - found, 16 of 16
    * - bit 1 to 7 light by one unit, bit 0 open, DAC bit 0 stuck at 0 or at 1
      - below the resolution
-     - RESULT_ONE
+     - found 5 of 10 (bits 2, 3, 5, 6 and 7 light by one unit); the rest are listed misses
 
 On transistors the round runs on the whole channel with every block extracted and the sequencer in
 d_cosim (``bench/self_test.spice``), from reset release with self_test high. Its rows are in the
