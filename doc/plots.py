@@ -327,7 +327,11 @@ def read_window(run):
         trace.append((float(match[1]), int(match[2]), int(match[3]), int(match[4])))
     if len(trace) < 100:
         raise PlotError(f"the window bench's log holds {len(trace)} decisions of the sweep")
-    return (trace,)
+    # from the decision where both flags have left their reset value
+    cleared = [index for index, (_, under, over, _) in enumerate(trace) if not under and not over]
+    if not cleared:
+        raise PlotError("the sweep never clears both flags")
+    return (trace[cleared[0]:],)
 
 
 def draw_window(run, trace, commit):
@@ -337,7 +341,7 @@ def draw_window(run, trace, commit):
     rails = [WINDOW_RATIO * lsb * position for position, *_ in trace]
     for index, (name, offset) in enumerate((("under", 3.0), ("over", 1.5), ("flag", 0.0))):
         levels = [offset + values[index + 1] for values in trace]
-        axes.plot(rails, levels, drawstyle="steps-post", linewidth=1.2, label=name)
+        axes.plot(rails, levels, linewidth=1.2, label=name)
     low, high = WINDOW_CODES
     for code, text in ((low, "undervoltage code"), (low + WINDOW_HYSTERESIS, "moved while under"),
                        (high - WINDOW_HYSTERESIS, "moved while over"), (high, "overvoltage code")):
@@ -351,7 +355,8 @@ def draw_window(run, trace, commit):
     axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.12), ncols=3, frameon=False)
     axes.grid(axis="x", linewidth=0.3)
     footnote(figure, f"logic bench, window sweep: model with parameters measured at typical, codes {low} and "
-             f"{high}, hysteresis {WINDOW_HYSTERESIS}, each level held for 10 decisions", commit)
+             f"{high}, hysteresis {WINDOW_HYSTERESIS}, each level held for 10 decisions, from the decision where "
+             f"both flags have cleared from reset", commit)
     return save(figure, "window_hysteresis.png")
 
 
