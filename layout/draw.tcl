@@ -23,11 +23,13 @@ proc via {n x y {w 0.2} {h 0.2} {below v} {above v}} {
     rect via$n [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
-# a generated cell placed with its own origin at (x, y)
-proc place {child x y} {
+# A cell placed with its own origin at (x, y), turned by Magic's orient:
+# 0, 90, 180 and 270 turn it clockwise, v flips it top to bottom and h
+# left to right.
+proc place {child x y {orient 0}} {
     load $::cell
     box values 0 0 0 0
-    getcell $child child 0 0 parent ${x}um ${y}um
+    getcell $child $orient child 0 0 parent ${x}um ${y}um
 }
 
 proc device {x y generator args} {
