@@ -65,6 +65,6 @@ XMRT top reset_top vcm vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 0.8 kOhm at ss with t
 * comparator's 44 fF to ground. That ratio, 1.07 pF to 2.19 pF, gives 1.95 um
 * before the split of the channel charge, which the sampler bench finds
 * balanced between 1.84 and 1.86 um at every corner.
-XMRR replica reset_top vcm vss sg13_lv_nmos w=1.86u l=0.5u ng=1 $ measured balance, 2.6 mV/um of pedestal at the fast corner
+XMRR replica reset_top vcm vss sg13_lv_nmos w=1.86u l=0.5u ng=2 $ measured balance, 2.6 mV/um of pedestal at the fast corner
 XCR replica vss cap_cmim w=25.8u l=25.8u $ 1.00 pF
 .ends sampler

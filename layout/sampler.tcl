@@ -9,7 +9,8 @@ source [file join [file dirname [info script]] rows.tcl]
 # The rows sit at the top: vss rail and substrate tap, NMOS with their gates
 # on top, the gate lines and the vin bus between the rows, PMOS with their
 # gates below, then the n-well tap under the vdd rail at the top edge. The
-# reset switches sit in the band below the rows, beside the replica cap.
+# band under the rows is left free for the mux, which the channel places
+# there. The replica cap and then the reset switches follow the rows east.
 set height 27.6
 set y_vdd 26.9
 set y_pgate 21.0
@@ -180,85 +181,125 @@ foreach x $tap_x {
     tap_via $x $y_vdd
 }
 
+# vin down the east end of the rows
+# The last column's vin riser climbs to metal5, which crosses the gate
+# drivers to a riser at the rows' east end. That riser hangs down into the
+# free band under the rows, where the channel sets the mux's vin riser
+# against its foot.
+set x_vin [expr {$row_right + 0.6}]
+set y_vin_foot 7.5
+via 4 $last_input $y_vin 0.2 0.2 - h
+rect m5 [expr {$last_input - 0.15}] [expr {$y_vin - 0.15}] [expr {$x_vin + 0.15}] [expr {$y_vin + 0.15}]
+via 4 $x_vin $y_vin 0.2 0.2 - h
+riser $x_vin $y_vin_foot [expr {$y_vin + 0.15}]
+
+# Replica cap
+# Its bottom plate (Metal5) is vss, tied at its west edge to the rows' vss
+# rail, and runs on east over the switches as their shield. The top plate
+# (TopMetal1) leaves east on a tab over that shield to the replica switch.
+set plate_left [expr {$x_vin + 0.9}]
+set cx [expr {$plate_left + 13.5}]
+set cy 13.8
+device $cx $cy cap_cmim w 25.8 l 25.8
+set x [expr {$plate_left + 0.3}]
+rect m3 $row_right [expr {$y_vss - 0.4}] [expr {$x + 0.15}] [expr {$y_vss + 0.4}]
+via 3 $x $y_vss 0.2 0.2 - -
+rect m4 [expr {$x - 0.15}] [expr {$y_vss - 0.25}] [expr {$x + 0.15}] [expr {$y_vss + 0.25}]
+via 4 $x $y_vss 0.2 0.2 - -
+
 # Top-plate reset and replica switch
 # In one row in one orientation, gates along the bottom: a dummy, the reset
-# switch of two fingers with top in the middle, the replica's switch with
-# vcm on its left, and a dummy. The dummies have every terminal on vss.
-set y_reset 4.0
-set x_reset 31.0
-mos dummy_left $x_reset $y_reset nmos bottom 2 0.5 1
-mos XMRT [expr {$x_reset + 2.22}] $y_reset nmos bottom 2 0.5 2
-mos XMRR [expr {$x_reset + 4.44}] $y_reset nmos bottom 1.86 0.5 1
-mos dummy_right [expr {$x_reset + 6.22}] $y_reset nmos bottom 1.86 0.5 1
-set y_vcm 5.6
-set y_plate 4.8
-strap XMRT {0 2} $y_vcm
-strap XMRR {0} $y_vcm
-rect m3 [expr {[sx XMRT 0] - 0.1}] [expr {$y_vcm - 0.15}] [expr {[sx XMRR 0] + 0.1}] [expr {$y_vcm + 0.15}]
+# switch and the replica's switch, each two mirrored fingers with its plate
+# in the middle, and a dummy. The dummies have every terminal on vss. Top and
+# replica climb on metal4 to the top edge between vss risers, under the
+# shield.
+set y_reset 22.4
+set d [expr {$cx + 14.6}]
+mos dummy_left $d $y_reset nmos bottom 2 0.5 1
+mos XMRT [expr {$d + 2.22}] $y_reset nmos bottom 2 0.5 2
+mos XMRR [expr {$d + 4.88}] $y_reset nmos bottom 0.93 0.5 2
+mos dummy_right [expr {$d + 7.1}] $y_reset nmos bottom 0.93 0.5 1
+set y_plate [expr {$y_reset + 0.6}]
+set y_vcm [expr {$y_reset + 1.6}]
+# the replica switch's short strips reach up to the vcm strap on metal2
+foreach i {0 2} {
+    set x [sx XMRR $i]
+    rect m2 [expr {$x - 0.1}] [strip_end XMRR top] [expr {$x + 0.1}] [expr {$y_vcm + 0.15}]
+}
 strap XMRT {1} $y_plate
 strap XMRR {1} $y_plate
+set x_vcm [expr {$d + 8.8}]
+foreach i {0 2} { via 2 [sx XMRT $i] $y_vcm 0.2 0.2 - - }
+foreach i {0 2} { via 2 [sx XMRR $i] $y_vcm 0.2 0.2 - - }
+rect m3 [expr {[sx XMRT 0] - 0.1}] [expr {$y_vcm - 0.15}] [expr {$x_vcm + 0.15}] [expr {$y_vcm + 0.15}]
+foreach {net name} {top XMRT replica XMRR} {
+    set x [sx $name 1]
+    via 3 $x $y_plate 0.2 0.2 - -
+    riser $x [expr {$y_plate - 0.15}] $height
+    label_port $net m4 [expr {$x - 0.15}] [expr {$height - 0.8}] [expr {$x + 0.15}] $height
+}
+set shields [list [expr {$d + 0.89}] [expr {$d + 3.55}] [expr {$d + 6.21}]]
+foreach x $shields { riser $x [expr {$y_reset + 0.4}] $height }
+
+# Shield over the switches, a hole left for the replica's tab
+set x_end [expr {$d + 9.3}]
+set y_tab [expr {$y_reset + 3.2}]
+set y_low [expr {$y_reset - 1.0}]
+set x_tab [sx XMRR 1]
+set hole_left [expr {$x_tab - 0.82}]
+set hole_right [expr {$x_tab + 0.82}]
+set hole_bottom [expr {$y_tab - 1.21}]
+set hole_top [expr {$y_tab + 1.21}]
+set shield_bottom [expr {$y_low - 0.5}]
+set shield_top [expr {$cy + 13.5}]
+rect m5 [expr {$cx + 13.0}] $shield_bottom $hole_left $shield_top
+rect m5 $hole_right $shield_bottom [expr {$x_end - 0.6}] $shield_top
+rect m5 $hole_left $shield_bottom $hole_right $hole_bottom
+rect m5 $hole_left $hole_top $hole_right $shield_top
+foreach x $shields { via 4 $x [expr {$height - 0.6}] 0.2 0.2 - - }
+# the replica's island, tab and vias
+rect m5 [expr {$x_tab - 0.32}] [expr {$y_tab - 0.71}] [expr {$x_tab + 0.32}] [expr {$y_tab + 0.71}]
+via 4 $x_tab [expr {$y_tab - 0.55}] 0.2 0.2 - -
+via 5 $x_tab $y_tab 0.64 0.64 - -
+rect m6 [expr {$cx + 12.2}] [expr {$y_tab - 0.82}] [expr {$x_tab + 0.75}] [expr {$y_tab + 0.82}]
+
 # reset_top on metal2 along the lower half of both switches' pads, clear of
-# the strips, then on metal3 out to the left edge. A riser to the bottom edge
-# beside top's coupled 0.23 fF more into top and moved the pedestal by
-# 0.09 mV; one 4 um away still added 0.02 fF.
+# the strips, then on metal3 west under the cap and up to the top edge at
+# its west side, about 30 um from top. A riser beside top coupled 0.23 fF
+# more into top and moved the pedestal by 0.09 mV.
 set x [expr {[gx XMRT 0] - 0.75}]
 set y [expr {$y_reset - 0.12}]
-rect m2 [expr {$x - 0.15}] [expr {$y_reset - 0.27}] [expr {[gx XMRR 0] + 0.1}] [expr {$y_reset + 0.03}]
+rect m2 [expr {$x - 0.15}] [expr {$y_reset - 0.27}] [expr {[gx XMRR 1] + 0.1}] [expr {$y_reset + 0.03}]
 via 2 $x $y 0.2 0.2 - -
-rect m3 0 [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-label_port reset_top m3 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
-# top and vcm down to the bottom edge
-set x [sx XMRT 1]
-via 3 $x $y_plate 0.2 0.2 - -
-riser $x 0 [expr {$y_plate + 0.15}]
-label_port top m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.8
-set x [sx XMRR 0]
-via 3 $x $y_vcm 0.2 0.2 - -
-riser $x 0 [expr {$y_vcm + 0.15}]
-label_port vcm m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.8
-# dummies: strips and gate pad joined on metal2, then down to vss
-set y_low 2.0
+set x_rt [expr {$x_vin + 0.7}]
+rect m3 [expr {$x_rt - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+via 3 $x_rt $y 0.2 0.2 - -
+riser $x_rt [expr {$y - 0.15}] $height
+label_port reset_top m4 [expr {$x_rt - 0.15}] [expr {$height - 0.8}] [expr {$x_rt + 0.15}] $height
+
+# dummies: strips and gate pad joined on metal2, then down to the tap
 foreach name {dummy_left dummy_right} {
     rect m2 [expr {[sx $name 0] - 0.1}] [expr {$y_reset - 0.145}] [expr {[sx $name 1] + 0.1}] [expr {[strip_end $name bottom] + 0.3}]
     set x [sx $name 0]
     rect m2 [expr {$x - 0.1}] [expr {$y_low - 0.15}] [expr {$x + 0.1}] $y_reset
-    via 2 $x $y_low 0.2 0.2 - -
+    via 1 $x $y_low 0.2 0.2 - -
 }
-# substrate tap and vss line under the switches, up to the rows' vss rail
-set low_left [expr {$x_reset - 1.6}]
-tap p [expr {$x_reset - 1.0}] [expr {$y_low - 0.15}] [expr {$x_reset + 7.2}] [expr {$y_low + 0.15}]
-foreach x [list [expr {$x_reset + 1.1}] [expr {$x_reset + 5.0}] [expr {$x_reset + 7.0}]] { tap_via $x $y_low }
-set x [expr {$low_left + 0.3}]
-via 3 $x $y_low 0.3 0.6
-via 3 $x $y_vss 0.3 0.6
-riser $x [expr {$y_low - 0.4}] [expr {$y_vss + 0.4}]
+# substrate tap under the switches, up to the shield at both ends
+tap p [expr {$d - 1.5}] [expr {$y_low - 0.15}] [expr {$d + 8.35}] [expr {$y_low + 0.15}]
+foreach x [list [expr {$d - 1.2}] [expr {$d + 8.05}]] {
+    tap_via $x $y_low
+    rect m3 [expr {$x - 0.15}] [expr {$y_low - 0.25}] [expr {$x + 0.15}] [expr {$y_low + 0.25}]
+    via 3 $x $y_low 0.2 0.2 - -
+    rect m4 [expr {$x - 0.15}] [expr {$y_low - 0.25}] [expr {$x + 0.15}] [expr {$y_low + 0.25}]
+    via 4 $x $y_low 0.2 0.2 - -
+}
 
-# Replica cap
-# Its bottom plate (Metal5) is vss, taken down at its lower left. The top
-# plate (TopMetal1) leaves on a tab to a Metal5 island left of the plate, and
-# metal4 takes it to the switch and the bottom edge.
-set cx [expr {$row_right + 14.4}]
-set cy 13.8
-device $cx $cy cap_cmim w 25.8 l 25.8
-set plate_left [expr {$cx - 13.5}]
-rect m3 $low_left [expr {$y_low - 0.4}] [expr {$plate_left + 0.6}] [expr {$y_low + 0.4}]
-foreach y {1.0 1.6 2.2 2.8} {
-    via 4 [expr {$plate_left + 0.3}] $y 0.2 0.2 - -
-}
-rect m4 [expr {$plate_left + 0.05}] 0.7 [expr {$plate_left + 0.55}] 3.1
-via 3 [expr {$plate_left + 0.3}] $y_low 0.2 0.6 - -
-set island_right [expr {$plate_left - 0.6}]
-set island_left [expr {$island_right - 1.64}]
-set island_bottom 4.0
-rect m5 $island_left $island_bottom $island_right [expr {$island_bottom + 1.64}]
-rect m6 $island_left $island_bottom [expr {$cx - 12.2}] [expr {$island_bottom + 1.64}]
-set x [expr {($island_left + $island_right) / 2.0}]
-via 5 $x [expr {$island_bottom + 0.82}] 0.64 0.64 - -
-via 4 $x $y_plate 0.6 0.2 - -
-rect m4 [expr {[sx XMRR 1] - 0.15}] [expr {$y_plate - 0.15}] [expr {$x + 0.35}] [expr {$y_plate + 0.15}]
-via 3 [sx XMRR 1] $y_plate 0.2 0.2 - -
-riser $x 0 [expr {$y_plate + 0.15}]
-label_port replica m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.8
+# vcm down the east end to the east edge
+set y_vcm_port 3.0
+via 3 $x_vcm $y_vcm 0.2 0.2 - -
+riser $x_vcm [expr {$y_vcm_port - 0.15}] [expr {$y_vcm + 0.15}]
+rect m4 $x_vcm [expr {$y_vcm_port - 0.15}] $x_end [expr {$y_vcm_port + 0.15}]
+label_port vcm m4 [expr {$x_end - 0.8}] [expr {$y_vcm_port - 0.15}] $x_end [expr {$y_vcm_port + 0.15}]
 
 gds write $env(LAYOUT_GDS)
 quit -noprompt
