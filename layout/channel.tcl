@@ -266,6 +266,17 @@ set y_above [expr {$y_replica + 0.8}]
 vline m4 $shield_west [expr {$sampler_top - 0.5}] [expr {$y_exit + 0.15}]
 vline m4 $shield_middle [expr {$sampler_top - 0.5}] [expr {$y_exit - 0.6}]
 vline m4 $shield_east [expr {$sampler_top - 0.5}] [expr {$y_below + 0.15}]
+# under and over top's climb, tied to the west riser below the DAC's metal5
+set y_tie [expr {$sampler_top + 1.2}]
+vline m3 $x_top [expr {$sampler_top + 0.2}] [expr {$y_exit - 0.45}] 0.5
+vline m5 $x_top [expr {$sampler_top + 0.2}] [expr {$y_exit - 0.6}] 0.3
+via 3 $shield_west $y_tie 0.2 0.2 - -
+via 4 $shield_west $y_tie 0.2 0.2 - -
+hline m3 [expr {$shield_west - 0.2}] $x_top $y_tie 0.4
+hline m5 [expr {$shield_west - 0.2}] $x_top $y_tie 0.4
+# under and over replica's climb, joined to the strips along its run
+rect m3 [expr {$x_replica - 0.25}] [expr {$sampler_top + 0.2}] [expr {$x_replica + 0.8}] [expr {$y_replica + 0.3}]
+rect m5 [expr {$x_replica - 0.25}] [expr {$sampler_top + 0.2}] [expr {$x_replica + 0.8}] [expr {$y_replica + 0.3}]
 hline m4 [expr {$shield_east - 0.15}] [expr {$cx - 0.4}] $y_below
 hline m4 [expr {$shield_middle - 0.15}] [expr {$cx - 0.4}] $y_above
 # under and over replica's run, and beside, under and over top's
