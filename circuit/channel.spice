@@ -1,4 +1,6 @@
 * Monitor channel, attenuators to the SR latch
+* The drawn macro's extraction carries the routes between the blocks; a deck
+* that builds the channel from its leaves adds their estimates from routes.spice.
 .include divider.spice
 .include mux.spice
 .include sampler.spice

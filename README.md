@@ -113,8 +113,8 @@ mismatch. Rows still open, with their reasons, are in `signoff/pending`, which C
 | preamp | `circuit/preamp.spice` | PMOS pair, rppd loads in four segments each, tail mirrored from ibias |
 | latch | `circuit/latch.spice` | PMOS StrongARM with its own inverted clock, NOR SR latch |
 | comparator | `circuit/comparator.spice`, `layout/comparator.tcl` | preamp and latch, drawn in Magic from the kit's generators (75.7 um by 39.0 um) |
-| channel | `circuit/channel.spice` | the level above, included by the benches, with estimated routes between the blocks |
-| layout procs | `layout/draw.tcl`, `layout/rows.tcl` | rectangles, vias, placed generator cells and ports, shared by the block scripts, and the MOS rows of the sampler and mux |
+| channel | `circuit/channel.spice`, `layout/channel.tcl` | the level above, included by the benches: the five drawn blocks placed and wired as one macro of 171.4 um by 157.0 um, with its LEF abstract; `circuit/routes.spice` holds the routes' estimates for decks built from the leaves |
+| layout procs | `layout/draw.tcl`, `layout/rows.tcl` | rectangles, vias, placed cells, turned or flipped, and ports, shared by the block scripts, and the MOS rows of the sampler and mux |
 | model | `model/monitor_channel.sv` | real-number model of the channel, its parameter set in one file |
 | sequencer | `rtl/monitor_ctrl.sv` | fast compares, window compares and conversions channel by channel, LFSR sample offsets, deglitch and flags, hysteresis, the converter's test round |
 | flow | `flow/run.sh` | the stock OpenROAD flow over the sequencer at 10 MHz, slow and fast corners with a 5 % derate |
@@ -160,8 +160,8 @@ make test     # known-answer tests of the project's own measurements
 `make sim` runs the fast-compare bench at typical and prints each decision. `make crossings` runs
 it at the crossings of the specification's ranges and writes `doc/crossings.rst`. `make mismatch`
 runs it under the 8 mismatch samples at the slow and fast corners and writes `doc/mismatch.rst`.
-`make layout` draws the five blocks into build/layout/, and `make layout-image` renders each into
-`doc/CELL_layout.png`. `make plots` draws the datasheet's curves from runs
+`make layout` draws the five blocks and the channel macro, with its LEF, into build/layout/, and
+`make layout-image` renders each into `doc/CELL_layout.png`. `make plots` draws the datasheet's curves from runs
 of its own and installs Debian's python3-matplotlib for them. `make model-parameters` writes
 `model/typical.parameters`, `model/slow.parameters` and `model/fast.parameters`, the model's
 parameter sets at the three corners, which the logic bench uses.
