@@ -2,6 +2,7 @@ titer-rail decision noise referred to the divided input, an estimate from .noise
 .include ../circuit/sampler.spice
 .include ../circuit/dac.spice
 .include ../circuit/comparator.spice
+.include ../circuit/routes.spice
 
 * KLU breaks .noise.
 .options sparse
@@ -44,9 +45,9 @@ Rclk clk_source clk 100
 Xcomparator replica top clk q ibias vdd 0 comparator
 Xload q_load q vdd 0 sg13g2_buf_1
 
-* channel routes
-XCWTOP top 0 cparasitic c=15f
-XCWREPLICA replica 0 cparasitic c=15f
+* estimated routes between the leaves, those of the divided input on the source
+Xroutes divided divided divided divided divided divided divided divided divided divided divided divided divided
++ divided divided dac_enable top replica vcm vref 0 routes
 
 * rppd noise check
 * The drawn comparator's devices are renumbered, so its loads cannot be named

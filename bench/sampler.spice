@@ -4,6 +4,7 @@ titer-rail sampling pedestal, in-channel gain, driver interlock and DAC settling
 .include ../circuit/sampler.spice
 .include ../circuit/dac.spice
 .include ../circuit/comparator.spice
+.include ../circuit/routes.spice
 
 * supply, references and bias
 Vvdd vdd_source 0 dc {vdd}
@@ -115,27 +116,9 @@ Vclk clk_source 0 dc 0
 Rclk clk_source latch_clk 100
 Xcomparator replica top latch_clk decision ibias vdd 0 comparator
 
-* channel routes, as in the channel
-XCWDIVIDED0 divided0 0 cparasitic c=10f
-XCWDIVIDED1 divided1 0 cparasitic c=10f
-XCWDIVIDED2 divided2 0 cparasitic c=10f
-XCWDIVIDED3 divided3 0 cparasitic c=10f
-XCWVIN vin 0 cparasitic c=40f
-XCWB7 bot7 0 cparasitic c=60f
-XCWB6 bot6 0 cparasitic c=30f
-XCWB5 bot5 0 cparasitic c=16f
-XCWB4 bot4 0 cparasitic c=8f
-XCWB3 bot3 0 cparasitic c=5f
-XCWB2 bot2 0 cparasitic c=3f
-XCWB1 bot1 0 cparasitic c=2f
-XCWB0 bot0 0 cparasitic c=2f
-XCWD0 botd0 0 cparasitic c=2f
-XCWD1 botd1 0 cparasitic c=2f
-XCWENABLE dac_enable 0 cparasitic c=10f
-XCWTOP top 0 cparasitic c=15f
-XCWREPLICA replica 0 cparasitic c=15f
-XCWVCM vcm 0 cparasitic c=20f
-XCWVREF vref 0 cparasitic c=40f
+* estimated routes between the leaves
+Xroutes divided0 divided1 divided2 divided3 vin bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd0 botd1 dac_enable
++ top replica vcm vref 0 routes
 
 .csparam supply = {vdd}
 .save v(top) v(replica) v(divided0) v(bot7) v(vref) v(xsampler.sample_p) v(dac_enable) v(xdac.enable_b)

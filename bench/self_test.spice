@@ -36,6 +36,7 @@ Rrail3 rail3_source rail3 1
 
 .control
 save clk test_busy test_fail code_test valid code0 code1 code2 code3 code4 code5 code6 code7
++ latch_clk xchannel.replica xchannel.top
 
 * The round starts at the first edge after reset release, 250 ns, and takes
 * 75 cycles.
@@ -43,5 +44,6 @@ tran 5n 8u
 set wr_singlescale
 set wr_vecnames
 wrdata self_test.txt clk test_busy test_fail code_test valid code0 code1 code2 code3 code4 code5 code6 code7
++ latch_clk xchannel.replica xchannel.top
 .endc
 .end

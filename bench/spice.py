@@ -8,7 +8,7 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Cells that signoff's netlist brings, schematic or extracted
-CELLS = {"divider", "mux", "sampler", "dac", "comparator", "preamp", "latch"}
+CELLS = {"channel", "divider", "mux", "sampler", "dac", "comparator", "preamp", "latch"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 

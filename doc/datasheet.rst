@@ -612,12 +612,126 @@ The attenuators draw their power from the rails, apart from it.
 Layout
 ------
 
-Every leaf block is drawn in Magic from the kit's generators by a script of its own in
-``layout/``, with wires at stated places and every port labelled on metal. Each passes DRC and LVS
-in its own configuration, and its extraction (capacitance only) stands in every whole-channel
-bench. The routes between the blocks stay estimated in ``circuit/channel.spice``, because the
-channel itself is not assembled yet. The sizes, areas and rows below come from the clean-clone run
-named under "Specification and results", on the extracted layouts.
+The channel is one macro, ``layout/channel.tcl``, which places the five drawn blocks and draws the
+routes between them at stated places with the procs of ``layout/draw.tcl``. It passes DRC and LVS
+against ``circuit/channel.spice`` in its own configuration, ``signoff/channel.toml``, and its
+extraction (capacitance only, routes included) stands in every bench that places the channel. Magic
+writes its LEF abstract at build time, with each pin on its own net's metal and the rest under
+obstructions, and signoff's lef check reads it. The pedestal and noise benches build the channel
+from the extracted leaves with the routes' estimates of ``circuit/routes.spice``.
+
+.. image:: channel_layout.png
+
+The macro is 171.4 um by 156.95 um (26,901 um^2). The DAC sits at the centre, turned a quarter
+clockwise, so that its bit inputs face the west edge and its top-plate exit its east edge, 7 um
+above its bottom. The sampler lies under the DAC with its reset switch and the replica's switch at
+its north-east corner, under that exit, and the comparator, flipped top to bottom, stands east of the
+sampler with its inputs level with the exit. The mux sits in the band under the sampler's rows, and
+the attenuators along the south edge, where the rails enter. The top plate runs about 21 um from
+the reset switch to the comparator's inn, and the replica about 11.5 um to its inp, both with vss
+beside them on their own metal and on the metals above and below. No digital route comes within
+about 30 um of either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Pin
+     - Metal
+     - Edge
+     - Position (um)
+   * - rail0, rail1, rail2, rail3
+     - Metal3
+     - south
+     - x 14.2, 67.1, 108.3, 134.6
+   * - vss, vdd, vref
+     - Metal4
+     - south
+     - x 2.15, 6.0, 9.55
+   * - vcm, ibias
+     - Metal4
+     - south
+     - x 160.0, 163.0
+   * - sel0, sel1, sel2, sel3
+     - Metal3
+     - west
+     - y 59.5, 60.1, 60.7, 61.3
+   * - track, reset_top
+     - Metal5
+     - west
+     - y 77.3, 78.3
+   * - bit7, bit6, bit5, bit4
+     - Metal2
+     - west
+     - y 96.5, 104.3, 110.05, 114.8
+   * - bit3, bit2, bit1, bit0
+     - Metal2
+     - west
+     - y 119.5, 124.3, 129.2, 134.0
+   * - trim_half, dac_drive
+     - Metal2
+     - west
+     - y 138.85, 148.1
+   * - latch_clk, decision
+     - Metal4
+     - west
+     - y 156.1, 156.75
+
+Charge reaches the comparator's inputs unequally: the top plate carries about 2.2 pF and the replica
+1.07 pF, joined through the input pair's 0.69 pF, so 1 fC into the replica moves the difference at
+the pins about 2.05 times as far as 1 fC into the top plate. A net whose edge falls between the
+sample instant and the latch therefore moves the decision by C_top - 2.05 C_replica. The channel's
+own row, top_coupling, sums the magnitude of that over every such net, from the capacitors of the
+macro's extraction, against 0.28 fF, 0.05 LSB at 1.32 V. The table gives each net's share
+(``signoff sim signoff/channel.toml coupling --corner tt``, extracted macro). reset_top falls at
+the sample instant itself; what it leaves is the pedestal, which the replica cancels and the
+pedestal rows measure, so it is printed and not added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Net
+     - Into top (fF)
+     - Into replica (fF)
+     - C_top - 2.05 C_replica (fF)
+   * - track
+     - 0.0016
+     - 0.0178
+     - -0.035
+   * - sel3
+     - 0
+     - 0.0263
+     - -0.054
+   * - dac_enable (the DAC's driver enable)
+     - 0
+     - 0.0055
+     - -0.011
+   * - latch_clk
+     - 0.0013
+     - 0
+     - 0.0013
+   * - dac_drive, bit7 to bit0, trim_half, sel0 to sel2
+     - 0
+     - 0
+     - 0
+   * - sum of magnitudes (row top_coupling)
+     -
+     -
+     - 0.101
+   * - reset_top, printed apart
+     - 0.167
+     - 0.124
+     - -0.087
+
+sel3, track and dac_enable reach the replica as fringe of the replica capacitor's TopMetal1 plate,
+3 to 4 um away, not along its route. The top plate and the replica couple 4.2 fF to each other, all
+of it inside the comparator.
+
+Each leaf block is drawn in Magic from the kit's generators by a script of its own in ``layout/``,
+with wires at stated places and every port labelled on metal. Each passes DRC and LVS in its own
+configuration. The sizes, areas and rows below come from the clean-clone run named under
+"Specification and results", on the extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -641,11 +755,12 @@ named under "Specification and results", on the extracted layouts.
        checkerboard, the spare slot a dummy, the half units in the ring beside the core
      - dac_dnl, 0.059, 0.054 and 0.065 LSB (at most 0.5 LSB)
    * - sampler
-     - 68.4 x 27.6
-     - 1888
-     - reset and replica switches in one row and one orientation between two dummies, the
-       replica capacitor beside them, each sampling gate beside its bit's route
-     - reset_pedestal with the DAC's schematic, 0.140, 0.121 and 0.182 mV (at most 0.4 mV)
+     - 79.2 x 27.3
+     - 2162
+     - the reset switch and the replica's switch, each two mirrored fingers, in one row between two
+       dummies at the north-east corner under the replica capacitor's grounded plate, each sampling
+       gate beside its bit's route
+     - reset_pedestal with the DAC's schematic, SAMPLER_PEDESTAL (at most 0.4 mV)
    * - mux
      - 40.0 x 9.3
      - 372
@@ -671,9 +786,10 @@ on the schematic. Wiring adds about 0.33 fF to each 8.16 fF unit, and the units 
 beside the top plate's bus carry a little more.
 
 The sampler's gates run in bit order along the edge that faces the DAC, each with its PMOS over its
-NMOS and its bit's metal4 route beside it. reset_top leaves the reset row on metal3 towards the west
-edge, away from the top plate's riser, because a first route beside it coupled four times more of
-the switches' edge into top than into the replica.
+NMOS and its bit's metal4 route beside it. The reset row sits at its north-east corner, under the
+DAC's top-plate exit, with the top plate and the replica leaving upwards. reset_top leaves under the
+replica capacitor, about 30 um from the top plate's riser, because a first route beside it coupled
+four times more of the switches' edge into top than into the replica.
 
 The mux's four paths sit in a row at a 10 um pitch, inputs on the south edge, selects on the north
 edge and vin leaving on the east. In each path the NMOS row holds the select inverter and the

@@ -269,3 +269,19 @@ into window mode and kept it clear for seven decisions, the unsafe direction. Th
 followed the RTL and passed. Under and over now stand set while a channel is out of window mode,
 so a switch into window mode leaves the flag set until eight window decisions clear it, and the
 logic bench checks that.
+
+Top plate shorted to vss in the first channel macro
+---------------------------------------------------
+
+The vss shields beside the top plate's metal3 run reached 0.6 um into the comparator, where its
+inn line is 0.9 um wide rather than the run's 0.3 um, so they touched it, and LVS found top merged
+with vss. Every shield now stops 0.4 um short of the comparator's edge.
+
+Resistors lost when the blocks were read into the channel
+---------------------------------------------------------
+
+A stand-in channel cell that only placed the drawn blocks, made to see how signoff serves a drawn
+parent over drawn children, read them with a plain ``gds read`` and lost every rppd: Magic dropped
+the PolyRes and EXTBlock layers, and the extraction held no resistors and gave no error.
+``layout/channel.tcl`` reads the blocks after ``gds readonly true``, which keeps their GDS as drawn,
+and its extraction holds all 63.

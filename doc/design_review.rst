@@ -448,6 +448,13 @@ These findings changed the design. Each row names the run that covers it.
      - The switched half moved to the west slot with a vss shield down the east column, and both
        half units are 2.21 um wide.
      - ``weights`` bench of ``signoff/dac.toml`` and the ``dnl`` bench (trim steps printed)
+   * - D5
+     - minor
+     - The top-plate reset switch's two fingers were mirrored and the replica's switch was one
+       finger, so an implant-angle asymmetry did not cancel, and extraction cannot show it.
+     - The replica's switch is drawn as two mirrored fingers of 0.93 um, 1.86 um in all as
+       measured, beside the reset switch in one row between two dummies.
+     - ``sampler`` layout picture, row ``reset_pedestal`` of ``signoff/sampler.toml``
    * - D6
      - minor
      - ``bench/tracking.spice`` held the DAC's bits at 0 while the sequencer leaves the last code
@@ -457,9 +464,64 @@ These findings changed the design. Each row names the run that covers it.
        trip point (``doc/design_failures.rst``). The trip bench now adds the offset measured at
        the same corner.
      - row ``model_trip``, with each channel's worst printed
+   * - D7
+     - minor
+     - Every route in the channel was estimated to ground, so coupling into the top plate and the
+       replica, the one route error that moves the trip point, had no estimate.
+     - The channel is one drawn macro, and every bench that places it runs its extraction.
+     - row ``top_coupling`` of ``signoff/channel.toml``, row ``trip_error`` on the macro
    * - D8
      - minor
      - ``signoff/pending`` listed nothing while the self-test was not built.
      - The self-test is built, and ``signoff/pending`` lists the assembled channel, which is not.
      - ``signoff/pending``
+
+Review of the assembled channel's plan
+--------------------------------------
+
+The plan to draw the channel as one macro was read against the landed blocks and their port places,
+by reading and hand calculation. These findings changed the plan. Each row names the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - major
+     - A planted latch_clk route over the top plate has no edge between the sample instant and the
+       trip error's read 3 ns before the latch, so the trip error would not move.
+     - The planted slip is track drawn beside the replica's route, coupling only, so LVS still
+       matches and the edge at 250 ns moves the held difference.
+     - faults check of ``signoff/monitor.toml`` (``tests/faults/channel_track_beside_replica.patch``,
+       row ``trip_error``)
+   * - E2
+     - major
+     - The top plate and the replica move the difference at the pins by 0.31 and 0.63 mV per fC, so
+       equal coupling into both is not common mode, and 0.2 fF into the replica alone would take the
+       trip error past its 0.1 LSB at 1.32 V.
+     - Both routes run with vss on every side and no switching neighbour, and the budget is on
+       C_top - 2.05 C_replica, under 0.28 fF for the nets that switch before the latch.
+     - row ``top_coupling`` of ``signoff/channel.toml``, with each net's share printed
+   * - E3
+     - major
+     - With a bare ``circuit/channel.spice``, benches that list only the leaves would compare the
+       model with leaves joined by bare nets while the fast bench runs the macro.
+     - Every whole-channel bench places the channel, the command benches list it, and the route
+       estimates moved to ``circuit/routes.spice``, which only the pedestal and noise decks include;
+       their rows say that they run on leaves with estimated routes.
+     - ``signoff/monitor.toml``, row ``model_trip`` on the macro
+   * - E4
+     - major
+     - The DAC's top-plate exit and the sampler's reset switch and replica sat at opposite edges, so
+       the top plate would have run 155 to 196 um, past the controls.
+     - The sampler is redrawn with its reset row under the DAC's exit, the comparator stands beside
+       it, and ``place`` turns and flips cells. The top plate runs about 21 um and the replica about
+       11.5 um.
+     - channel layout picture, rows ``top_coupling`` and ``reset_pedestal``
 

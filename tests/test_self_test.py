@@ -26,13 +26,18 @@ class Round(unittest.TestCase):
         return self_test.read(table.read(CASES / name), 1.2)
 
     def test_good_round(self):
-        figures, codes = self.read("self_test_pass.txt")
+        figures, codes, margins = self.read("self_test_pass.txt")
+        margin = figures.pop("carry_margin_mv")
         self.assertEqual(figures, {"fail": 0, "cycles": 75, "conversions": 10})
         self.assertEqual(codes, GOOD_CODES)
+        # the least of the carries, not of the patterns' -1.2 mV
+        self.assertAlmostEqual(margin, 1.8, places=6)
+        self.assertAlmostEqual(1e3 * margins[9], -1.2, places=6)
 
     def test_failed_round(self):
-        figures, codes = self.read("self_test_fail.txt")
+        figures, codes, _ = self.read("self_test_fail.txt")
         self.assertEqual(figures["fail"], 1)
+        self.assertAlmostEqual(figures["carry_margin_mv"], -0.5, places=6)
         self.assertEqual(figures["cycles"], 75)
         self.assertEqual(codes[4], 6)
 

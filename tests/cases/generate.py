@@ -138,12 +138,18 @@ CASES = {
 }
 
 
-ROUND_NAMES = ["time", "clk", "test_busy", "test_fail", "code_test", "valid"] + [f"code{index}" for index in range(8)]
+ROUND_NAMES = (["time", "clk", "test_busy", "test_fail", "code_test", "valid"] + [f"code{index}" for index in range(8)]
+               + ["latch_clk", "xchannel.replica", "xchannel.top"])
 ROUND_START = 3 * PERIOD
 
 
-def round_table(steps, title, fail_step=None, end=True):
-    """A test round: each step (cycles, code) ends on the edge that sets its code and valid, the round on the last."""
+def round_table(steps, title, fail_step=None, end=True, margins=None):
+    """A test round: each step (cycles, code) ends on the edge that sets its code and valid, the round on the last.
+
+    margins gives replica minus top in mV at each step's last compare, whose latch clock rises half a
+    period before the step's edge.
+    """
+    margins = margins or [2.0] * len(steps)
     finishes = []
     moment = ROUND_START
     for cycles, code in steps:
@@ -159,7 +165,12 @@ def round_table(steps, title, fail_step=None, end=True):
         values["clk"] = pulse(moment % PERIOD, 0, PERIOD / 2, LOGIC)
         last = finishes[-1][0] if end else stop + PERIOD
         values["test_busy"] = pulse(moment, ROUND_START + VALID_DELAY, last + VALID_DELAY, 1)
+        values["xchannel.top"] = VCM
+        values["xchannel.replica"] = VCM
         for index, (finish, code) in enumerate(finishes):
+            values["latch_clk"] += pulse(moment, finish - PERIOD / 2, finish, LOGIC)
+            if finish - PERIOD <= moment < finish:
+                values["xchannel.replica"] = VCM + 1e-3 * margins[index]
             values["valid"] += pulse(moment, finish + VALID_DELAY, finish + PERIOD + VALID_DELAY, 1)
             if moment >= finish + VALID_DELAY + EDGE:
                 values["code_test"] = 1.0
@@ -172,11 +183,14 @@ def round_table(steps, title, fail_step=None, end=True):
 
 # The round's ten conversions: seven carries, the bit 0 compare and two patterns
 GOOD_ROUND = [(10, 127), (9, 63), (8, 31), (7, 15), (6, 7), (5, 3), (4, 1), (4, 1), (11, 85), (11, 170)]
+# the carries' and bit 0's least margin is 1.8 mV, at bit 3's carry; the patterns end half a unit off
+GOOD_MARGINS = [2.3, 2.2, 2.4, 2.1, 1.8, 2.3, 2.5, 2.0, 1.1, -1.2]
 
 ROUNDS = {
-    "self_test_pass.txt": dict(steps=GOOD_ROUND),
+    "self_test_pass.txt": dict(steps=GOOD_ROUND, margins=GOOD_MARGINS),
     # bit 3's carry comes back as 6 and the round fails from that step on
-    "self_test_fail.txt": dict(steps=GOOD_ROUND[:4] + [(6, 6)] + GOOD_ROUND[5:], fail_step=4),
+    "self_test_fail.txt": dict(steps=GOOD_ROUND[:4] + [(6, 6)] + GOOD_ROUND[5:], fail_step=4,
+                               margins=GOOD_MARGINS[:4] + [-0.5] + GOOD_MARGINS[5:]),
     # a round cut short: one conversion fewer
     "self_test_short.txt": dict(steps=GOOD_ROUND[:9]),
     # a round whose end the table does not reach
