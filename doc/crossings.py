@@ -18,7 +18,7 @@ def main(log_path, status, commit, command):
                   f"     - {corner['temp']}", f"     - {corner['res']}"]
     table.append("")
     about = ("The fast-compare bench at the crossings of the specification's ranges, outside CI, with every"
-             " block on its extracted netlist.")
+             " block on the drawn channel's extracted netlist.")
     print(page("Crossings", about, command, status, commit, log_path, table))
 
 

@@ -7,7 +7,7 @@ from record import page
 
 def main(log_path, status, commit, command):
     about = ("The whole channel's fast-compare bench under the eight fixed-seed mismatch samples of CI, at the"
-             " slow and fast corners, untrimmed and with every block on its extracted netlist. CI runs these"
+             " slow and fast corners, untrimmed and on the drawn channel's extracted netlist. CI runs these"
              " samples at typical only.")
     print(page("Mismatch at the slow and fast corners", about, command, status, commit, log_path))
 
