@@ -364,8 +364,12 @@ slow and fast corners and with the offset moved by plus and minus three sigma.
      - below the resolution
      - found 5 of 10 (bits 2, 3, 5, 6 and 7 light by one unit); the rest are listed misses
 
-On transistors the round runs on the whole channel with every block extracted and the sequencer in
-d_cosim (``bench/self_test.spice``), from reset release with self_test high. Its rows are in the
+On transistors the round runs on the drawn channel's extraction with the sequencer in d_cosim
+(``bench/self_test.spice``), from reset release with self_test high. The least carry margin,
+replica minus top before the last latch clock of the carries, is 2.13, 2.23 and 0.78 mV at tt,
+slow and fast; the 0.78 mV is bit 7's carry at fast, below the 1.37 mV of three sigma of offset,
+so at the fast corner the round does not yet hold the margin it is meant to, and we have not traced
+why. CI runs the round under mismatch at tt only. Its rows are in the
 table below. A via left out on bit 3's route in the DAC's layout script, which opens its eight
 units, is planted and caught by self_test_fail.
 
@@ -373,11 +377,11 @@ Specification and results
 -------------------------
 
 Every row of the specification and the project's own rows, from ``signoff run`` on every
-configuration in the ``.ci/run`` of a clean clone at commit f6731bc. "Channel" is the whole
-channel on transistors, all five blocks on their extracted layouts with the routes between them
-estimated, and the sequencer in the loop. "Model" is the real-number model with its parameters
-measured from those blocks at the same corner. An empty cell is a corner at which the row is not
-run. The drawn blocks' own rows are under "Layout".
+configuration in the ``.ci/run`` of a clean clone at commit 5687f58. "Macro" is the whole channel
+on transistors, the drawn channel's extraction with its routes, and the sequencer in the loop.
+"Model" is the real-number model with its parameters measured from the same blocks at the same
+corner. An empty cell is a corner at which the row is not run. The drawn blocks' own rows are under
+"Layout".
 
 .. list-table::
    :header-rows: 1
@@ -395,57 +399,106 @@ run. The drawn blocks' own rows are under "Layout".
      - 0
      - 0
      - 0
-     - transistors, channel
+     - transistors, macro
      - fast
    * - fast_compare_cycles
      - 4 cycles
      - 4
      - 4
      - 4
-     - transistors, channel
+     - transistors, macro
      - fast
    * - trim_half_wrong
      - 0 decisions
      - 0
      - 0
      - 0
-     - transistors, channel
+     - transistors, macro
      - fast
    * - trip_error
      - 0.1 LSB
-     - 0.024 LSB
-     - 0.029 LSB
-     - 0.046 LSB
-     - transistors, channel
+     - 0.045 LSB
+     - 0.017 LSB
+     - 0.084 LSB
+     - transistors, macro
      - fast
    * - fast_compare_mismatch_wrong
      - 0 decisions
      - 0 (8 samples)
      -
      -
-     - transistors, channel
+     - transistors, macro
      - fast
    * - conversion_error
      - 1 LSB
      - 0.297 LSB
      -
      -
-     - transistors, channel
+     - transistors, macro
      - convert
    * - analog_power
      - 0.3 mW
      - 0.062 mW
      -
      -
-     - transistors, channel
+     - transistors, macro
      - fast
    * - divider power (apart)
      -
      - 0.478 mW
      - 0.439 mW
      - 0.520 mW
-     - transistors, channel
+     - transistors, macro
      - fast
+   * - self_test_fail
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors, macro
+     - self_test
+   * - self_test_cycles
+     - 200 cycles
+     - 75
+     - 75
+     - 75
+     - transistors, macro
+     - self_test
+   * - self_test_mismatch_fail
+     - 0
+     - 0 (8 samples)
+     -
+     -
+     - transistors, macro
+     - self_test
+   * - window_wrong
+     - 0 decisions
+     - 0
+     - 0
+     - 0
+     - transistors, macro
+     - window
+   * - window_first_cycles
+     - 4 cycles
+     - 4
+     - 4
+     - 4
+     - transistors, macro
+     - window
+   * - window_second_cycles
+     - 5 cycles
+     - 5
+     - 5
+     - 5
+     - transistors, macro
+     - window
+   * - window_analog_power
+     - 0.3 mW
+     - 0.065 mW
+     -
+     -
+     - transistors, macro
+     - window
    * - divider_thevenin (-40 and 125 C)
      - 5 kOhm
      - 4.36 kOhm
@@ -476,10 +529,10 @@ run. The drawn blocks' own rows are under "Layout".
      - decision
    * - reset_pedestal
      - 0.4 mV
-     - 0.030 mV
-     - 0.065 mV
-     - 0.004 mV
-     - transistors, channel
+     - 0.001 mV
+     - 0.060 mV
+     - 0.078 mV
+     - extracted leaves, estimated routes
      - sampler
    * - preamp_gain
      - at least 3.5
@@ -493,18 +546,25 @@ run. The drawn blocks' own rows are under "Layout".
      - 213 uV
      - 167 uV
      - 285 uV
-     - transistors, extracted blocks
+     - extracted leaves, estimated routes
      - noise
    * - model_trip
      - 0.5 LSB
-     - 0.036 LSB
-     - 0.035 LSB
-     - 0.042 LSB
-     - model against channel
+     - 0.028 LSB
+     - 0.009 LSB
+     - 0.070 LSB
+     - model against macro
      - trip
    * - dnl
      - 0.5 LSB
-     - 0.170 LSB (worst of 40 samples)
+     - 0.180 LSB (worst of 40 samples)
+     -
+     -
+     - model, DAC schematic under mismatch
+     - dnl
+   * - drawn_dnl
+     - 0.5 LSB
+     - 0.220 LSB (worst of 40 samples)
      -
      -
      - model, extracted DAC under mismatch
@@ -546,25 +606,29 @@ run. The drawn blocks' own rows are under "Layout".
      - flow
    * - flow_setup_slack (slow and fast)
      - at least 0 ns
-     - 27.85 ns
+     - 28.70 ns
      -
      -
      - stock flow
      - flow
    * - flow_hold_slack (slow and fast)
      - at least 0 ns
-     - 0.096 ns
+     - 0.100 ns
      -
      -
      - stock flow
      - flow
 
-Six planted slips are caught in the same run: a crossed finger in the comparator's input quad (by
-LVS), a preamp pair typed ten times too narrow (by preamp_gain), bit 6 of the DAC's schematic one
-unit short (by dnl, a figure of the model), a via left out under one bit 6 unit of the drawn DAC (by
-dac_dnl in the DAC's own configuration), a via left out between bit 3's plate driver and its bus in
-the drawn DAC (by self_test_fail) and a deglitch that moves a flag after 7 decisions (by
-logic_bench_failures).
+Seven planted slips are caught: a crossed finger in the comparator's input quad (by LVS), a preamp
+pair typed ten times too narrow (by preamp_gain), bit 6 of the DAC's schematic one unit short (by
+dnl, a figure of the model), a via left out under one bit 6 unit of the drawn DAC (by dac_dnl in the
+DAC's own configuration), a via left out between bit 3's plate driver and its bus in the drawn DAC
+(by self_test_fail), track drawn beside the replica's route in the channel (by trip_error, and by
+top_coupling in the channel's configuration) and a deglitch that moves a flag after 7 decisions (by
+logic_bench_failures). In the run above the open of bit 3's driver gave no figure, because the
+channel's extraction lost the names of the top plate and the replica where the fault breaks LVS.
+The channel script now labels both nets; that fault was then checked by hand on the self_test bench
+at tt, not by a whole CI run.
 
 The dnl row's weights are those of the DAC's schematic under the kit's mismatch, as the
 specification names them. The same bench runs the extracted DAC under the same sample for the row
@@ -582,15 +646,16 @@ count; no DRC was run on the flow's GDS.
 Accuracy and trim
 -----------------
 
-CI applies no trim, and without mismatch every channel trips within 0.05 LSB of its ideal level at
-every corner (row trip_error), with every block extracted. Mismatch adds the comparator's offset and each attenuator's ratio
+CI applies no trim, and without mismatch every channel trips within 0.09 LSB of its ideal level at
+every corner (row trip_error), on the drawn channel. Mismatch adds the comparator's offset and each attenuator's ratio
 error. Referred to the divided input through the in-channel gain of 0.66, the comparator's offset
 sigma is 0.69 mV (0.20 LSB), shared by all channels. Each attenuator adds its own ratio error,
 0.22 to 0.26 LSB sigma at the top of its window on the extracted strings. Untrimmed, a channel's
 error is then about 0.35 LSB sigma. Over the 8 mismatch samples of the whole channel at tt in the
 run above, no fast compare at 1 LSB from its threshold went wrong, and the worst trip error of a
-sample was 0.41 LSB. The same samples at the slow and fast corners, run once outside CI
-(``doc/mismatch.rst``), made no wrong decision either, with a worst of 0.40 and 0.38 LSB.
+sample was 0.41 LSB in the run at commit f6731bc. The same samples at the slow and fast corners,
+run once outside CI on the drawn channel (``doc/mismatch.rst``), made no wrong decision either, with
+a worst of 0.32 and 0.40 LSB.
 
 At test, each channel's threshold code and trim_half bit absorb its own offset and ratio error to
 within a quarter LSB, 0.88 mV at the divided input.
@@ -760,7 +825,7 @@ configuration. The sizes, areas and rows below come from the clean-clone run nam
      - the reset switch and the replica's switch, each two mirrored fingers, in one row between two
        dummies at the north-east corner under the replica capacitor's grounded plate, each sampling
        gate beside its bit's route
-     - reset_pedestal with the DAC's schematic, SAMPLER_PEDESTAL (at most 0.4 mV)
+     - reset_pedestal with the DAC's schematic, 0.109, 0.115 and 0.106 mV (at most 0.4 mV)
    * - mux
      - 40.0 x 9.3
      - 372

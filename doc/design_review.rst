@@ -473,7 +473,8 @@ These findings changed the design. Each row names the run that covers it.
    * - D8
      - minor
      - ``signoff/pending`` listed nothing while the self-test was not built.
-     - The self-test is built, and ``signoff/pending`` lists the assembled channel, which is not.
+     - The self-test is built, and ``signoff/pending`` lists what it does not yet hold: bit 7's carry
+       margin at the fast corner.
      - ``signoff/pending``
 
 Review of the assembled channel's plan

@@ -310,6 +310,14 @@ via 3 [expr {$x0 + 0.2}] [expr {$y_exit - 0.55}] 0.2 0.2 - -
 via 3 [expr {$x0 + 0.2}] [expr {$y_exit + 0.55}] 0.2 0.2 - -
 vline m4 [expr {$x0 + 0.2}] $y_above [expr {$y_exit - 0.55}] 0.3
 
+# Names of the top plate and the replica on their routes, so that an
+# extraction keeps them where LVS cannot match the nets, as under a planted
+# fault in a block
+rect m3 [expr {$x_top + 1.0}] [expr {$y_exit - 0.1}] [expr {$x_top + 1.3}] [expr {$y_exit + 0.1}]
+label top c m3
+rect m4 [expr {$x_replica + 1.0}] [expr {$y_replica - 0.1}] [expr {$x_replica + 1.3}] [expr {$y_replica + 0.1}]
+label replica c m4
+
 gds write $env(LAYOUT_GDS)
 if {[info exists env(LAYOUT_LEF)]} { lef write $env(LAYOUT_LEF) -hide }
 quit -noprompt

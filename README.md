@@ -26,81 +26,100 @@ moves after 8 equal decisions of that channel. `doc/datasheet.rst` is the datash
 
 ## Results
 
-Every block is drawn, and the whole channel runs on the netlists extracted from the five drawn
-layouts (capacitance only), with the routes between the blocks estimated in `circuit/channel.spice`
-and the sequencer running in ngspice through d_cosim. The comparator's own benches run on its
-extracted netlist, and the preamp bench runs the preamp and latch on the schematic. The model rows
-run the channel's real-number model under the sequencer in Icarus, with its parameters measured
-from runs of the extracted blocks at the same corner. The figures are from `signoff run` on every
-configuration in the `.ci/run` of a clean clone at commit f6731bc. An empty cell is a corner at
-which the row is not run.
+Every block is drawn, and the channel is drawn as one macro over them. Every bench that places the
+channel runs the macro's extraction (capacitance only, the routes between the blocks included),
+with the sequencer in ngspice through d_cosim. The pedestal and noise benches build the channel
+from the extracted leaves with the routes' estimates of `circuit/routes.spice`, the comparator's
+own benches run on its extraction, and the preamp bench runs the preamp and latch on the schematic.
+The model rows run the channel's real-number model under the sequencer in Icarus, with its
+parameters measured from runs of the drawn channel and its blocks at the same corner. The figures
+are from `signoff run` on every configuration in the `.ci/run` of a clean clone at commit 5687f58.
+An empty cell is a corner at which the row is not run.
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| fast_compare_wrong | 0 decisions | 0 | 0 | 0 | fast | channel |
-| fast_compare_cycles | 4 cycles | 4 | 4 | 4 | fast | channel |
-| trim_half_wrong | 0 decisions | 0 | 0 | 0 | fast | channel |
-| trip_error | 0.1 LSB | 0.024 LSB | 0.029 LSB | 0.046 LSB | fast | channel |
-| fast_compare_mismatch_wrong | 0 decisions | 0 (8 samples) | | | fast | channel |
-| analog_power | 0.3 mW | 0.062 mW | | | fast | channel |
-| conversion_error | 1 LSB | 0.297 LSB | | | convert | channel |
+| fast_compare_wrong | 0 decisions | 0 | 0 | 0 | fast | macro |
+| fast_compare_cycles | 4 cycles | 4 | 4 | 4 | fast | macro |
+| trim_half_wrong | 0 decisions | 0 | 0 | 0 | fast | macro |
+| trip_error | 0.1 LSB | 0.045 LSB | 0.017 LSB | 0.084 LSB | fast | macro |
+| fast_compare_mismatch_wrong | 0 decisions | 0 (8 samples) | | | fast | macro |
+| analog_power | 0.3 mW | 0.062 mW | | | fast | macro |
+| conversion_error | 1 LSB | 0.297 LSB | | | convert | macro |
+| self_test_fail | 0 | 0 | 0 | 0 | self_test | macro |
+| self_test_cycles | 200 cycles | 75 | 75 | 75 | self_test | macro |
+| self_test_mismatch_fail | 0 | 0 (8 samples) | | | self_test | macro |
+| window_wrong | 0 decisions | 0 | 0 | 0 | window | macro |
+| window_first_cycles | 4 cycles | 4 | 4 | 4 | window | macro |
+| window_second_cycles | 5 cycles | 5 | 5 | 5 | window | macro |
+| window_analog_power | 0.3 mW | 0.065 mW | | | window | macro |
 | divider_thevenin, worst of -40 and 125 C | 5 kOhm | 4.36 kOhm | 4.79 kOhm | 3.92 kOhm | divider | attenuators extracted, mux schematic |
 | divider_ratio_sigma0 to 3 | 0.5 LSB | 0.24, 0.26, 0.22, 0.24 LSB (40 samples) | | | divider | attenuators extracted, mux schematic |
 | comparator_offset_sigma | 1.5 mV | 0.457 mV (40 samples) | | | offset | comparator extracted |
 | comparator_decision | 20 ns | | 3.80 ns | | decision | comparator extracted |
-| reset_pedestal | 0.4 mV | 0.030 mV | 0.065 mV | 0.004 mV | sampler | channel |
+| reset_pedestal | 0.4 mV | 0.001 mV | 0.060 mV | 0.078 mV | sampler | leaves extracted, routes estimated |
 | preamp_gain | at least 3.5 | 6.62 | 8.45 | 4.90 | preamp | preamp and latch schematic |
-| decision_noise, an estimate | 400 uV | 213 uV | 167 uV | 285 uV | noise | sampler, DAC and comparator extracted |
-| model_trip | 0.5 LSB | 0.036 LSB | 0.035 LSB | 0.042 LSB | trip | model against channel |
-| dnl | 0.5 LSB | 0.170 LSB (worst of 40 samples) | | | dnl | model, DAC extracted under mismatch |
+| decision_noise, an estimate | 400 uV | 213 uV | 167 uV | 285 uV | noise | leaves extracted, routes estimated |
+| model_trip | 0.5 LSB | 0.028 LSB | 0.009 LSB | 0.070 LSB | trip | model against macro |
+| dnl | 0.5 LSB | 0.180 LSB (worst of 40 samples) | | | dnl | model, DAC schematic under mismatch |
+| drawn_dnl | 0.5 LSB | 0.220 LSB (worst of 40 samples) | | | dnl | model, DAC extracted under mismatch |
 | glitch_rejection, stretch | at least 10 | 39.8 | | | glitch | model |
 | enob, stretch | at least 7.5 | 7.92 | | | enob | model |
 | logic_bench_failures | 0 | 0 | | | logic | RTL in Icarus |
 | logic_reset_unknowns | 0 | 0 | | | logic | RTL in Icarus |
 | flow_route_violations | 0 | 0 | | | flow | stock flow |
-| flow_setup_slack, worst of slow and fast | at least 0 ns | 27.85 ns | | | flow | stock flow |
-| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.096 ns | | | flow | stock flow |
+| flow_setup_slack, worst of slow and fast | at least 0 ns | 28.70 ns | | | flow | stock flow |
+| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.100 ns | | | flow | stock flow |
 
-"channel" means the whole channel with all five blocks extracted, and "model" the model with
-parameters from those blocks. The attenuators draw 0.478 mW from the rails at tt, printed apart
-from analog_power. model_trip is the worst of eight codes, and each channel's worst at fast is
-0.042, 0.039, 0.041 and 0.040 LSB. signoff's own table marks the rows of deck benches "met on the
-schematic" and those of command benches as run on the configured netlists, although every run
-folder's `cells.spice` holds the blocks as "extracted by Magic". It also notes that the kit's
-sg13g2_buf_1 in those benches is simulated from its SPICE netlist.
+"macro" means the drawn channel's extraction and "model" the model with parameters from the same
+runs. The attenuators draw 0.478 mW from the rails at tt, printed apart from analog_power.
+model_trip is the worst of eight codes; on the macro the transistors trip 0.07 LSB above the model at
+fast, where the leaves with estimated routes gave 0.005 LSB, and the trip error at fast rose from
+0.041 to 0.084 LSB on the macro, all four channels moving the same way, a cause we have not traced.
+The self-test round's least carry margin, replica minus top at the last compare of the carries, is
+2.13, 2.23 and 0.78 mV at tt, slow and fast; the 0.78 mV is bit 7's carry at fast, below three sigma
+of the comparator's offset (1.37 mV at the pins), and it stands in `signoff/pending`. The logic
+bench reports 5 of its self-test cases as listed misses below the round's resolution. signoff's own
+table marks the rows of deck benches "met on the schematic" and those of command benches as run on
+the configured netlists, although every run folder's `cells.spice` holds the blocks as "extracted by
+Magic". It also notes that the kit's sg13g2_buf_1 in those benches is simulated from its SPICE
+netlist.
 
-Each drawn block has a configuration of kind analog of its own, where it passes DRC, LVS and
-extraction and meets one row on its extracted netlist alone:
+Each drawn block, and the channel, has a configuration of kind analog of its own, where it passes
+DRC, LVS and extraction and meets one row on its extracted netlist alone:
 
 | block | configuration | area | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
+| channel | `signoff/channel.toml` | 26901 um^2 | top_coupling, the nets that switch before the latch | 0.28 fF | 0.101 fF | | |
 | comparator | `signoff/comparator.toml` | 2952 um^2 | comparator_decision | 20 ns | | 3.80 ns | |
 | DAC | `signoff/dac.toml` | 6446 um^2 | dac_dnl, layout alone | 0.5 LSB | 0.059 LSB | 0.054 LSB | 0.065 LSB |
-| sampler | `signoff/sampler.toml` | 1888 um^2 | reset_pedestal, DAC schematic | 0.4 mV | 0.140 mV | 0.121 mV | 0.182 mV |
+| sampler | `signoff/sampler.toml` | 2162 um^2 | reset_pedestal, DAC schematic | 0.4 mV | 0.109 mV | 0.115 mV | 0.106 mV |
 | mux | `signoff/mux.toml` | 372 um^2 | off_path_error | 0.1 mV | 1.3e-4 mV | 1.7e-7 mV | 0.085 mV |
 | attenuators | `signoff/divider.toml` | 6716 um^2 | divider_thevenin, worst of -40 and 125 C | 5 kOhm | 4.36 kOhm | 4.79 kOhm | 3.92 kOhm |
 
-The sampler's own bench loads it with the DAC's schematic, whose units lack the layout's 0.33 fF of
-wiring each, so its pedestal there is larger than in the channel, where the drawn DAC and the drawn
-sampler's top-plate wiring nearly cancel. off_path_error is three quarters of four off paths'
-leakage times the impedance at vin, with the other rails at 0 V; at fast its worst is input 0 at
-0.1 V, 19.9 nA through 4.29 kOhm.
+The channel also passes signoff's lef check on the abstract that Magic writes at build time. The
+trim step of the drawn DAC is 0.500, 0.499 and 0.502 LSB at tt, slow and fast (weights bench of
+`signoff/dac.toml`). off_path_error is three quarters of four off paths' leakage times the impedance
+at vin, with the other rails at 0 V.
 
-Four planted faults are caught: a crossed finger in the comparator's input quad by LVS, a preamp
-pair typed 9.6 um wide by preamp_gain, a via left out under one bit 6 unit of the drawn DAC by dnl
-in the monitor and by dac_dnl in the DAC's configuration, and a deglitch that moves a flag after 7
-decisions by logic_bench_failures.
+Seven planted faults are caught: a crossed finger in the comparator's input quad by LVS, a preamp
+pair typed 9.6 um wide by preamp_gain, bit 6 of the DAC's schematic one unit short by dnl, a via
+left out under one bit 6 unit of the drawn DAC by dac_dnl in the DAC's configuration, a via left out
+between bit 3's plate driver and its bus by self_test_fail, track drawn beside the replica's route in
+the channel by trip_error (and by top_coupling in the channel's configuration), and a deglitch that
+moves a flag after 7 decisions by logic_bench_failures.
 
 The flow's route figure is the detailed router's own count. The router skips some enclosure rules
 on Cont and Via1 (its warning DRT-0349), and no DRC was run on the GDS that the flow writes, which
-the IP does not use.
+the IP does not use. The hold path with the least slack is from the mode_convert input to its
+register at the fast corner.
 
 The crossings of supply, temperature and passives and the mismatch samples at the slow and fast
-corners, each run once outside CI with every block extracted, are in `doc/crossings.rst` and
-`doc/mismatch.rst`. At the crossings no decision went wrong and the worst trip error was 0.088 LSB,
-at the fast corner with slow passives. Over the 8 samples at slow and at fast no decision went wrong,
-and the worst trip error of a sample was 0.40 LSB at slow and 0.38 LSB at fast, from divider
-mismatch. Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
+corners, each run once outside CI on the drawn channel at commit f71b319, are in `doc/crossings.rst`
+and `doc/mismatch.rst`. At the crossings no decision went wrong and the worst trip error was 0.064
+LSB, at the fast corner with low supply. Over the 8 samples at slow and at fast no decision went
+wrong, and the worst trip error of a sample was 0.32 LSB at slow and 0.40 LSB at fast, from divider
+and comparator mismatch. Rows still open, with their reasons, are in `signoff/pending`, which CI
+prints.
 
 ## Blocks
 
@@ -180,14 +199,13 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing i
 
 ## Run times
 
-In the `.ci/run` of a clean clone at commit f6731bc, the whole run took 1416 s on 8 cores, 1133 s
-of it in the monitor's spec checks and 110 s in its planted faults. The five block
-configurations took under 2 minutes together, most of it the sampler's bench, and Magic draws and
-extracts the 256-unit DAC in seconds. On the extracted channel the fast bench took 167, 164 and
-161 s of one core at tt, slow and fast for its 13.75 us of circuit time, the convert bench 107 s
-and each offset sample about 95 s. Each trip bench took about 400 s of one core, most of it in
-the block runs that measure the model's parameters, the glitch and enob benches about 300 s, and
-the flow 124 s on two cores.
+The `.ci/run` of a clean clone at commit 5687f58 took 62 minutes on 8 cores, 2500 s of it in the
+monitor's spec checks and 904 s in its planted faults, above the 30 minutes that CI aims at. That
+run found the planted open of bit 3's driver unmeasured, because the channel's extraction lost the
+top plate's and the replica's names where the fault breaks LVS; the channel script now labels
+both nets, and the fault was checked again by hand on the self_test bench at tt, not by a whole
+CI run. The other configurations took under 4 minutes together, most of it the sampler's bench.
+We did not time the single benches on the drawn channel in that run.
 
 ## Documents
 
