@@ -285,3 +285,12 @@ parent over drawn children, read them with a plain ``gds read`` and lost every r
 the PolyRes and EXTBlock layers, and the extraction held no resistors and gave no error.
 ``layout/channel.tcl`` reads the blocks after ``gds readonly true``, which keeps their GDS as drawn,
 and its extraction holds all 63.
+
+Net names lost under a planted fault that breaks LVS
+----------------------------------------------------
+
+In the clean-clone run at commit 5687f58 the planted open of bit 3's plate driver gave no figure:
+the self_test bench stopped on "no such vector xchannel.replica". The fault breaks the channel's
+LVS, and the flat extraction then names its inner nets by coordinates, because those names come
+from the match. ``layout/channel.tcl`` now labels the top plate and the replica on their routes,
+and a hand run of the self_test bench at tt on a patched copy reads the round as failed.
