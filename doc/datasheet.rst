@@ -443,7 +443,8 @@ corner. An empty cell is a corner at which the row is not run. The drawn blocks'
      -
      - transistors, macro
      - fast
-   * - divider power (apart)
+   * - divider power (apart), rails at 2.04, 5.12, 0.74 and 1.95 V, and rails 1 to 3 at 0 V in one
+       round of three
      -
      - 0.478 mW
      - 0.439 mW
@@ -619,6 +620,9 @@ corner. An empty cell is a corner at which the row is not run. The drawn blocks'
      - stock flow
      - flow
 
+trip_error is read from the comparator's input difference and leaves out the comparator's own
+offset, whose share "Accuracy and trim" gives.
+
 Seven planted slips are caught: a crossed finger in the comparator's input quad (by LVS), a preamp
 pair typed ten times too narrow (by preamp_gain), bit 6 of the DAC's schematic one unit short (by
 dnl, a figure of the model), a via left out under one bit 6 unit of the drawn DAC (by dac_dnl in the
@@ -646,16 +650,20 @@ count; no DRC was run on the flow's GDS.
 Accuracy and trim
 -----------------
 
-CI applies no trim, and without mismatch every channel trips within 0.09 LSB of its ideal level at
-every corner (row trip_error), on the drawn channel. Mismatch adds the comparator's offset and each attenuator's ratio
-error. Referred to the divided input through the in-channel gain of 0.66, the comparator's offset
-sigma is 0.69 mV (0.20 LSB), shared by all channels. Each attenuator adds its own ratio error,
-0.22 to 0.26 LSB sigma at the top of its window on the extracted strings. Untrimmed, a channel's
-error is then about 0.35 LSB sigma. Over the 8 mismatch samples of the whole channel at tt in the
-run above, no fast compare at 1 LSB from its threshold went wrong, and the worst trip error of a
-sample was 0.41 LSB in the run at commit f6731bc. The same samples at the slow and fast corners,
-run once outside CI on the drawn channel (``doc/mismatch.rst``), made no wrong decision either, with
-a worst of 0.32 and 0.40 LSB.
+CI applies no trim. Without mismatch the row trip_error is within 0.09 LSB at every corner on the
+drawn channel. It is read from the comparator's input difference, replica minus top, so it leaves
+out the comparator's own offset, which the drawn comparator has without any mismatch. The offset
+bench, in the runs on the extracted comparator that make the model's parameters, puts that offset at
+0.107 mV at the pins at every corner. Referred to the divided input through the in-channel gain of
+0.66, it moves each channel's trip by 0.046 LSB toward reading above early. Mismatch adds the spread
+of the comparator's offset and each attenuator's ratio error. The offset's sigma at the divided
+input is 0.69 mV (0.20 LSB), shared by all channels. Each attenuator adds its own ratio error, 0.22
+to 0.26 LSB sigma at the top of its window on the extracted strings. Untrimmed, a channel's error is
+then about 0.35 LSB sigma. Over the 8 mismatch samples of the whole channel at tt in the run above,
+no fast compare at 1 LSB from its threshold went wrong, and the worst trip error of a sample was
+0.41 LSB in the run at commit f6731bc. The same samples at the slow and fast corners, run once
+outside CI on the drawn channel (``doc/mismatch.rst``), made no wrong decision either, with a worst
+of 0.32 and 0.40 LSB.
 
 At test, each channel's threshold code and trim_half bit absorb its own offset and ratio error to
 within a quarter LSB, 0.88 mV at the divided input.
@@ -672,7 +680,9 @@ Power
 -----
 
 The analog power from vdd, vref and vcm during continuous fast compares is the row analog_power.
-The attenuators draw their power from the rails, apart from it.
+The attenuators draw their power from the rails, apart from it. The row divider power is the fast
+bench's average over three of its rounds. At the nominal rails of 5.0, 3.3, 1.8 and 1.2 V the four
+strings draw about 0.63 mW, a hand calculation from the 4.5 kOhm units, not a bench figure.
 
 Layout
 ------

@@ -481,8 +481,8 @@ Review of the assembled channel's plan
 --------------------------------------
 
 The plan to draw the channel as one macro was read against the landed blocks and their port places,
-by reading and hand calculation. These findings changed the plan. Each row names the run that
-covers it.
+by reading and hand calculation. These findings changed the plan, and the last one the datasheet's
+words on the landed channel. Each row names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -525,4 +525,9 @@ covers it.
        it, and ``place`` turns and flips cells. The top plate runs about 21 um and the replica about
        11.5 um.
      - channel layout picture, rows ``top_coupling`` and ``reset_pedestal``
-
+   * - E5
+     - minor
+     - trip_error read as the whole trip, though it leaves out the comparator's own offset, and
+       divider power lacked its rails.
+     - The datasheet and README give the offset's share and the bench's rails and rounds.
+     - ``fast`` and ``offset`` benches

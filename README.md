@@ -71,7 +71,14 @@ An empty cell is a corner at which the row is not run.
 | flow_hold_slack, worst of slow and fast | at least 0 ns | 0.100 ns | | | flow | stock flow |
 
 "macro" means the drawn channel's extraction and "model" the model with parameters from the same
-runs. The attenuators draw 0.478 mW from the rails at tt, printed apart from analog_power.
+runs. trip_error is read from the comparator's input difference, replica minus top, so it leaves
+out the drawn comparator's own offset, which is there without mismatch. The offset bench, in the
+runs on the extracted comparator that make the model's parameters, puts it at 0.107 mV at the pins
+at every corner, which through the in-channel gain of 0.66 moves each channel's trip by 0.046 LSB
+toward reading above early. The attenuators draw 0.478 mW from the rails at tt, printed apart from
+analog_power. That is the fast bench's average over three rounds, two with the rails at 2.04, 5.12,
+0.74 and 1.95 V and one with rails 1 to 3 at 0 V. At the nominal rails of 5.0, 3.3, 1.8 and 1.2 V
+the four strings draw about 0.63 mW, a hand calculation from the 4.5 kOhm units, not a bench figure.
 model_trip is the worst of eight codes; on the macro the transistors trip 0.07 LSB above the model at
 fast, where the leaves with estimated routes gave 0.005 LSB, and the trip error at fast rose from
 0.041 to 0.084 LSB on the macro, all four channels moving the same way, a cause we have not traced.
