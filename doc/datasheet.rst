@@ -652,18 +652,17 @@ Accuracy and trim
 
 CI applies no trim. Without mismatch the row trip_error is within 0.09 LSB at every corner on the
 drawn channel. It is read from the comparator's input difference, replica minus top, so it leaves
-out the comparator's own offset, which the drawn comparator has without any mismatch. The offset
-bench, in the runs on the extracted comparator that make the model's parameters, puts that offset at
-0.107 mV at the pins at every corner. Referred to the divided input through the in-channel gain of
-0.66, it moves each channel's trip by 0.046 LSB toward reading above early. Mismatch adds the spread
-of the comparator's offset and each attenuator's ratio error. The offset's sigma at the divided
-input is 0.69 mV (0.20 LSB), shared by all channels. Each attenuator adds its own ratio error, 0.22
-to 0.26 LSB sigma at the top of its window on the extracted strings. Untrimmed, a channel's error is
-then about 0.35 LSB sigma. Over the 8 mismatch samples of the whole channel at tt in the run above,
-no fast compare at 1 LSB from its threshold went wrong, and the worst trip error of a sample was
-0.41 LSB in the run at commit f6731bc. The same samples at the slow and fast corners, run once
-outside CI on the drawn channel (``doc/mismatch.rst``), made no wrong decision either, with a worst
-of 0.32 and 0.40 LSB.
+out the offset that the drawn comparator has without any mismatch. The offset bench, in the runs on
+the extracted comparator that make the model's parameters, puts that offset at 0.107 mV at the pins
+at every corner. Referred to the divided input through the in-channel gain of 0.66, it moves each
+channel's trip by 0.046 LSB toward reading above early. Mismatch adds the spread of that offset, a
+sigma of 0.69 mV (0.20 LSB) at the divided input shared by all channels, and each attenuator's ratio
+error, 0.22 to 0.26 LSB sigma at the top of its window on the extracted strings. Untrimmed, a
+channel's error is then about 0.35 LSB sigma. Over the 8 mismatch samples of the whole channel at tt
+in the run above, no fast compare at 1 LSB from its threshold went wrong, and the worst trip error
+of a sample was 0.41 LSB in the run at commit f6731bc. The same samples at the slow and fast
+corners, run once outside CI on the drawn channel (``doc/mismatch.rst``), made no wrong decision
+either, with a worst of 0.32 and 0.40 LSB.
 
 At test, each channel's threshold code and trim_half bit absorb its own offset and ratio error to
 within a quarter LSB, 0.88 mV at the divided input.
@@ -680,9 +679,9 @@ Power
 -----
 
 The analog power from vdd, vref and vcm during continuous fast compares is the row analog_power.
-The attenuators draw their power from the rails, apart from it. The row divider power is the fast
-bench's average over three of its rounds. At the nominal rails of 5.0, 3.3, 1.8 and 1.2 V the four
-strings draw about 0.63 mW, a hand calculation from the 4.5 kOhm units, not a bench figure.
+The attenuators draw their power from the rails, apart from it. At the nominal rails of 5.0, 3.3,
+1.8 and 1.2 V the four strings draw about 0.63 mW, a hand calculation from the 4.5 kOhm units, not a
+bench figure.
 
 Layout
 ------
